@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# stability.py   phase margins of the section and buffer loops
+# ----------------------------------------------------------------------
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from ttd import decks, loops, readers  # noqa: E402
+
+BIAS_ENDS = (0, 63)
+
+# Each loop opens at the gates of the devices it names. The return side keeps
+# the original net and the forward side gets a new one; both become pins.
+LOOPS = {
+    "section_cmfb": {
+        "cell": "ttd_ap", "gates": {"xp1a": "vpbf", "xp1b": "vpbf", "xpn": "vpbf"},
+        "pins": ["vpb", "vpbf"], "break": [("rp", "fp", 1)],
+    },
+    "buffer": {
+        "cell": "ttd_buf", "gates": {"xf1": "fbn", "xf2": "fbp"},
+        "pins": ["fbp", "fbn"], "break": [("bop", "fbp", 0.5), ("bon", "fbn", -0.5)],
+    },
+    "buffer_cmfb": {
+        "cell": "ttd_buf", "gates": {"xl1": "yf", "xl2": "yf"},
+        "pins": ["y", "yf"], "break": [("rp", "fp", 1)],
+    },
+}
+
+
+def fail(message):
+    print(f"stability: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run_ngspice(deck, work):
+    log = deck.with_suffix(".log")
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=stream,
+                                stderr=subprocess.STDOUT, timeout=1200)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
+    if result.returncode != 0 or bad:
+        fail(f"ngspice failed on {deck.name}: {(bad or ['exit ' + str(result.returncode)])[0]}")
+
+
+# ----------------------------------------------------------------------
+# test circuits around each opened copy
+# ----------------------------------------------------------------------
+def reference_lines(code, vdd):
+    lines = ["xbias iref vbias vcm vdd vss ttd_bias",
+             "xdac  b5 b4 b3 b2 b1 b0 iref vtune vdd vss ttd_dac",
+             "cw_vtune vtune vss 6p"]
+    for name, bit in zip(("b5", "b4", "b3", "b2", "b1", "b0"), decks.bits(code, 6)):
+        lines.append(f"v{name} {name} vss {vdd * bit:g}")
+    return "\n".join(lines)
+
+
+def section_circuit():
+    return """* driven from a section, loaded by a section
+vip  ip  vss dc 1.25
+vin  in  vss dc 1.25
+xa   ip  in  ap  an  vcm vtune vdd vss ttd_ap
+xdut ap  an  op  on  vcm vtune vdd vss rp fp ttd_ap_open
+xb   op  on  bp  bn  vcm vtune vdd vss ttd_ap"""
+
+
+def buffer_circuit(gain, pins):
+    common_mode = 1.2 if gain < 1 else 1.25
+    return f"""* driven through 1 kOhm a side, loaded by a stage input
+vip  sp  vss dc {common_mode}
+vin  sn  vss dc {common_mode}
+rip  sp  ip  1k
+rin  sn  in  1k
+xdut ip  in  bop bon vss vcm vbias vdd vss {pins} ttd_buf_open g={gain}
+xs   bop bon op  on  vss vcm vtune vdd vss ttd_stage8"""
+
+
+def loop_deck(header, netlist_path, root, vdd, code, name, circuit, raw):
+    spec = LOOPS[name]
+    netlist = netlist_path.read_text()
+    opened = loops.broken_copy(loops.subckt_text(netlist, spec["cell"]), spec["cell"],
+                               spec["cell"] + "_open", spec["gates"], spec["pins"])
+    injection = []
+    for index, (ret, fwd, weight) in enumerate(spec["break"]):
+        injection.append(f"vz{index} {fwd} {ret} dc 0 ac {weight}")
+        injection.append(f"iz{index} vss {ret} dc 0 ac 0")
+    (ret0, fwd0, _), = spec["break"][:1]
+    if len(spec["break"]) == 2:
+        (ret1, fwd1, _) = spec["break"][1]
+        forward, back = f"(v({fwd0}) - v({fwd1}))", f"(v({ret0}) - v({ret1}))"
+        into_return = "((0.5 + i(vz0)) - (-0.5 + i(vz1)))"
+        into_forward = "((-i(vz0)) - (-i(vz1)))"
+        current_on = ["alter iz0 ac = 0.5", "alter iz1 ac = -0.5", "alter vz0 ac = 0", "alter vz1 ac = 0"]
+    else:
+        forward, back = f"v({fwd0})", f"v({ret0})"
+        into_return, into_forward = "(1 + i(vz0))", "(-i(vz0))"
+        current_on = ["alter iz0 ac = 1", "alter vz0 ac = 0"]
+    current = "\n".join(current_on)
+    return f"""* {name} loop at bias code {code}
+.include {header}
+.include {netlist_path}
+{decks.upper_levels(root)}
+{opened}
+vdd  vdd 0   {vdd:g}
+vss  vss 0   0
+{reference_lines(code, vdd)}
+{circuit}
+
+* injection at the break
+{chr(10).join(injection)}
+
+.control
+set num_threads=1
+op
+ac dec 40 1e3 1e10
+let tv = -{back}/{forward}
+{current}
+ac dec 40 1e3 1e10
+let ti = {into_return}/{into_forward}
+let tvr = real(ac1.tv)
+let tvi = imag(ac1.tv)
+let tir = real(ti)
+let tii = imag(ti)
+wrdata {raw} tvr tvi tir tii
+.endc
+.end
+"""
+
+
+def margin_from(path):
+    try:
+        table = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        fail(f"cannot read {path}: {error}")
+    if table.ndim != 2 or table.shape[1] != 8:
+        fail(f"{path} does not hold four vectors")
+    tv = table[:, 1] + 1j * table[:, 3]
+    ti = table[:, 5] + 1j * table[:, 7]
+    try:
+        return loops.phase_margin(table[:, 0], loops.middlebrook(tv, ti))
+    except readers.ReaderError as error:
+        fail(f"{path}: {error}")
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        work = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        fail(f"{missing} is not set; run under signoff")
+    root = Path.cwd()
+
+    cases = []
+    for code in BIAS_ENDS:
+        cases.append(("section_cmfb", f"code{code}", code, section_circuit()))
+        for gain, label in ((0.5, "b0"), (1, "b1")):
+            cases.append(("buffer", f"{label}_code{code}", code, buffer_circuit(gain, "fbp fbn")))
+            cases.append(("buffer_cmfb", f"{label}_code{code}", code, buffer_circuit(gain, "rp fp")))
+
+    worst = {}
+    for name, label, code, circuit in cases:
+        stem = f"{name}_{label}"
+        deck = work / f"{stem}.sp"
+        deck.write_text(loop_deck(header, netlist, root, vdd, code, name, circuit, f"{stem}.txt"))
+        run_ngspice(deck, work)
+        margin = margin_from(work / f"{stem}.txt")
+        print(f"{stem}_pm_deg = {margin:.2f}")
+        worst[name] = min(margin, worst.get(name, margin))
+    for name, margin in worst.items():
+        print(f"{name}_pm_deg = {margin:.2f}")
+
+
+if __name__ == "__main__":
+    main()

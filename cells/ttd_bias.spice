@@ -1,0 +1,125 @@
+* ----------------------------------------------------------------------
+* ttd_bias.spice   constant-gm reference with start-up and vcm
+* ----------------------------------------------------------------------
+.subckt ttd_bias iref vbias vcm vdd vss
+
+* core nfets, K = 4
+xn1_0    ncore  ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ diode, long for matching
+xn1_1    ncore  ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_0    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ K x diode
+xn2_1    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_2    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_3    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_4    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_5    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_6    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_7    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* core resistor
+xr0      rtop   r1     vss  sky130_fd_pr__res_high_po w=1.41 l=39.7
+xr1      r1     r2     vss  sky130_fd_pr__res_high_po w=1.41 l=39.7
+xr2      r2     r3     vss  sky130_fd_pr__res_high_po w=1.41 l=39.7
+xr3      r3     vss    vss  sky130_fd_pr__res_high_po w=1.41 l=39.7
+
+* core pmos mirror
+xp1_0    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1_1    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1_2    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1_3    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1_4    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1_5    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1_6    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1_7    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1_8    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_0    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_1    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_2    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_3    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_4    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_5    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_6    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_7    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_8    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* start-up
+xs1      pcore  kick   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ pulls iref down from the dead state
+xs2      kick   ncore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58           $ weak pull-up, off once ncore is up
+xs3      kick   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ holds kick low in operation
+
+* dac reference, buffered from the core loop
+xn3_0    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ copy of the core diode
+xn3_1    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3_0    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3_1    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3_2    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3_3    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3_4    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3_5    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3_6    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3_7    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3_8    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vbias leg
+xpb_0    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_1    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_2    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_3    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_4    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_5    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_6    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_7    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_8    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_9    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_10   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_11   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_12   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_13   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_14   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_15   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_16   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_17   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb_0    vbias  vbias  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ unit diode, 5 uA
+xnb_1    vbias  vbias  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ unit diode, 5 uA
+
+* vcm leg
+xpc_0    vcm    pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_1    vcm    pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_2    vcm    pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_3    vcm    pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_4    vcm    pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_5    vcm    pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrc0     vcm    ctop   vss  sky130_fd_pr__res_high_po w=0.69 l=55
+xnct_0   ctop   ctop   cmid   vss  sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ strong inversion, rises when hot
+xnct_1   ctop   ctop   cmid   vss  sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnct_2   ctop   ctop   cmid   vss  sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncb_0   cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58            $ weak inversion, falls when hot
+xncb_1   cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_2   cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_3   cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_4   cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_5   cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_6   cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_7   cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_8   cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_9   cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_10  cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_11  cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_12  cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_13  cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_14  cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_15  cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_16  cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_17  cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_18  cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_19  cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_20  cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_21  cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_22  cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncb_23  cmid   cmid   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcc      vcm    vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+cw_pcore pcore  vss    5f   $ wire estimate
+cw_iref  iref   vss    20f  $ wire estimate
+cw_vbias vbias  vss    20f  $ wire estimate
+cw_vcm   vcm    vss    20f  $ wire estimate
+.ends ttd_bias

@@ -1,0 +1,79 @@
+* ----------------------------------------------------------------------
+* ttd_buf.spice   line buffer, degenerated gm in unity feedback
+* ----------------------------------------------------------------------
+.subckt ttd_buf inp inn outp outn swap vcm vbias vdd vss g=1
+
+* sizes (g below 0.75 selects the B0 set)
+.param unit = {g < 0.75 ? 4    : 1}
+.param win  = {g < 0.75 ? 1    : 4}
+.param wfb  = {g < 0.75 ? 8    : 4}
+.param lrin = {g < 0.75 ? 1.146 : 42.03}
+.param lrfb = {g < 0.75 ? 3.82 : 42.03}
+.param wcas = {g < 0.75 ? 16   : 4}
+.param nld  = {g < 0.75 ? 15   : 4}
+.param ncm  = {g < 0.75 ? 2    : 1}
+.param lcm  = {g < 0.75 ? 4    : 1}
+.param ny   = {g < 0.75 ? 4    : 3}
+
+* swap inverter
+xiv1 swapb swap vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xiv2 swapb swap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* input crossover
+xsw1 inp swapb ga vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2 inp swap  ga vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw3 inn swapb gb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw4 inn swap  gb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw5 inp swap  gb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw6 inp swapb gb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw7 inn swap  ga vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw8 inn swapb ga vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair
+xi1  dn  ga    si1 vss sky130_fd_pr__nfet_01v8 w={win} l=0.5 ad={0.29*win} as={0.29*win} pd={2*(win+0.29)} ps={2*(win+0.29)}
+xi2  dp  gb    si2 vss sky130_fd_pr__nfet_01v8 w={win} l=0.5 ad={0.29*win} as={0.29*win} pd={2*(win+0.29)} ps={2*(win+0.29)}
+xri  si1 si2   vss     sky130_fd_pr__res_high_po w=0.69 l={lrin}
+xti1 si1 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={unit} mult={unit} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xti2 si2 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={unit} mult={unit} ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* feedback pair
+xf1  dn  outn  sf1 vss sky130_fd_pr__nfet_01v8 w={wfb} l=0.5 ad={0.29*wfb} as={0.29*wfb} pd={2*(wfb+0.29)} ps={2*(wfb+0.29)}
+xf2  dp  outp  sf2 vss sky130_fd_pr__nfet_01v8 w={wfb} l=0.5 ad={0.29*wfb} as={0.29*wfb} pd={2*(wfb+0.29)} ps={2*(wfb+0.29)}
+xrf  sf1 sf2   vss     sky130_fd_pr__res_high_po w=0.69 l={lrfb}
+xtf1 sf1 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={unit} mult={unit} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtf2 sf2 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={unit} mult={unit} ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output branches
+xc1  outn vcasn dn  vss sky130_fd_pr__nfet_01v8 w={wcas} l=0.5 ad={0.29*wcas} as={0.29*wcas} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)}
+xc2  outp vcasn dp  vss sky130_fd_pr__nfet_01v8 w={wcas} l=0.5 ad={0.29*wcas} as={0.29*wcas} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)}
+xlc1 outn vcasp pn  vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5  m={nld} mult={nld} ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xlc2 outp vcasp pp  vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5  m={nld} mult={nld} ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xl1  pn   y     vdd vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 m={nld} mult={nld} ad=0.725  as=0.725  pd=5.58 ps=5.58
+xl2  pp   y     vdd vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 m={nld} mult={nld} ad=0.725  as=0.725  pd=5.58 ps=5.58
+
+* common-mode feedback
+* The loads are l=0.15 because a longer pfet puts y below the source of the sense pair at ss and 1.7 V.
+xcs1 vdd  outp  scm vss sky130_fd_pr__nfet_01v8 w=1 l={lcm} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcs2 vdd  outn  scm vss sky130_fd_pr__nfet_01v8 w=1 l={lcm} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcr1 y    vcm   scm vss sky130_fd_pr__nfet_01v8 w=1 l={lcm} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcr2 y    vcm   scm vss sky130_fd_pr__nfet_01v8 w=1 l={lcm} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtc  scm  vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={ncm} mult={ncm} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xyc  y    vcasp yq  vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5  m={ny}  mult={ny}  ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xbl  y    vbias vss vss sky130_fd_pr__nfet_01v8 w=2    l=1                ad=0.58   as=0.58   pd=4.58 ps=4.58
+xy   yq   y     vdd vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 m={ny}  mult={ny}  ad=0.725  as=0.725  pd=5.58 ps=5.58
+
+* cascode bias
+* One branch sets both gates. The 0.2 V drop on xrb is the load headroom and also places vcasn.
+xrb  vdd   vcasn vss     sky130_fd_pr__res_high_po w=0.35 l=36.66
+xpb  vcasp vcasp vcasn vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 m=2 mult=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xtb  vcasp vbias vss   vss sky130_fd_pr__nfet_01v8 w=2    l=1                ad=0.58   as=0.58   pd=4.58 ps=4.58
+
+* wire loads
+cw_outp outp vss 5f  $ wire estimate
+cw_outn outn vss 5f  $ wire estimate
+cw_ga   ga   vss 3f  $ wire estimate
+cw_gb   gb   vss 3f  $ wire estimate
+cw_dn   dn   vss 3f  $ wire estimate
+cw_dp   dp   vss 3f  $ wire estimate
+cw_y    y    vss 3f  $ wire estimate
+.ends ttd_buf

@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------
+# decks.py   deck text shared by the channel benches
+# ----------------------------------------------------------------------
+from pathlib import Path
+
+STAGES = ("ttd_stage8", "ttd_stage4", "ttd_stage2", "ttd_stage1")
+LOAD_SIDE = "w=31.6 l=31.6"
+
+
+def upper_levels(root):
+    """Include lines for the stages and the top, which the sign-off netlist leaves out."""
+    cells = Path(root) / "cells"
+    names = list(STAGES) + ["ttd_channel"]
+    return "\n".join(f".include {cells / (name + '.spice')}" for name in names)
+
+
+def bits(value, width):
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"{value} does not fit {width} bits")
+    return [(value >> shift) & 1 for shift in reversed(range(width))]
+
+
+def source_and_load():
+    return """\
+* tone source, 1 kOhm a side
+rsp   sp   inp  1k
+rsn   sn   inn  1k
+
+* sampling capacitors
+xclp  outp vss  sky130_fd_pr__cap_mim_m3_1 {load}
+xcln  outn vss  sky130_fd_pr__cap_mim_m3_1 {load}
+vss   vss  0    0
+""".format(load=LOAD_SIDE)

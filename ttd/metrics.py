@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------
+# metrics.py   channel figures from code sweeps
+# ----------------------------------------------------------------------
+import numpy as np
+
+from ttd import readers
+
+F0 = 5e6
+UNIT_DELAY = 12.5e-9
+CODES = 16
+
+
+def code_sweep(plots):
+    """Differential responses of the 16 ac plots, in code order."""
+    if len(plots) != CODES:
+        raise readers.ReaderError(f"expected {CODES} ac plots, found {len(plots)}")
+    freq = readers.vector(plots[0], "frequency").real
+    responses = []
+    for plot in plots:
+        if not np.array_equal(readers.vector(plot, "frequency").real, freq):
+            raise readers.ReaderError("the code sweeps use different frequencies")
+        source = readers.vector(plot, "v(sp)") - readers.vector(plot, "v(sn)")
+        output = readers.vector(plot, "v(outp)") - readers.vector(plot, "v(outn)")
+        responses.append(output / source)
+    return freq, responses
+
+
+def channel_figures(freq, responses):
+    """Delay error, gain spread and code-15 group-delay variation."""
+    reference = responses[0]
+    delays = [readers.phase_delay(freq, response, reference, F0) for response in responses]
+    errors = [delay - code * UNIT_DELAY for code, delay in enumerate(delays)]
+    worst_error, worst_code = readers.worst(errors)
+    gains = [readers.gain_db(freq, response, F0) for response in responses]
+    relative = readers.group_delay(freq, responses[15]) - readers.group_delay(freq, reference)
+    return {
+        "delays_ns": [1e9 * delay for delay in delays],
+        "gains_db": gains,
+        "delay_error_ns": 1e9 * worst_error,
+        "worst_code": worst_code,
+        "gain_spread_db": max(gains) - min(gains),
+        "gd15_variation_pct": readers.variation_pct(freq, relative, 2.5e6, 7.5e6, F0),
+    }
