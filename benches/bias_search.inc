@@ -5,6 +5,7 @@
 * bits, vc3..vc0 on the delay code, and the tone sources vsp and vsn.
 * A bit is kept while the 8-unit stage output is still positive at the
 * tone's rising zero crossing (imag(H) > 0), as the latch decides it.
+* Comparisons use gt and ge, because > in a control line is a redirection.
 * Search state lives in variables, because vectors die with their plot.
 op
 let vsupply = v(vdd)
@@ -15,7 +16,7 @@ alter vc1 dc = 0
 alter vc0 dc = 0
 set code = 0
 set step = 32
-while $step >= 1
+while $step ge 1
   let trial = $code + $step
   set trialv = "$&trial"
   let level5 = $vs*(floor($trialv/32) - 2*floor($trialv/64))
@@ -33,7 +34,7 @@ while $step >= 1
   op
   ac lin 1 5meg 5meg
   let stage8 = (v(xcore.l1p) - v(xcore.l1n))/(v(sp) - v(sn))
-  let keep = imag(stage8[0]) > 0
+  let keep = imag(stage8) gt 0
   if keep
     set code = $trialv
   end

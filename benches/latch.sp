@@ -33,7 +33,7 @@ meas tran vflip find vdiff when v(q)=0.9 rise=1 td=300n
 
 * threshold taken half a step below the flipping edge
 * slope at the stage output zero crossing: 100 mV x 2 pi x 5 MHz = 3.14 mV/ns
-if abs(vflip) < 0.1
+if abs(vflip) lt 0.1
   let offset = vflip - 0.05m
   let delay = abs(offset) / 3.14e-3
   echo offset_delay_ns = $&delay

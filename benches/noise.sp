@@ -47,7 +47,7 @@ alter vc1 dc = $vs
 alter vc0 dc = $vs
 op
 noise v(outp,outn) vsp dec 40 1e5 1e8
-setplot noise1
+setplot previous
 write noise.raw onoise_spectrum
 .endc
 .end

@@ -1,0 +1,68 @@
+==========================
+Design failures and fixes
+==========================
+
+Each failure met while the first cut was built is kept here with its cause
+and fix, so that it is not met again. The runs named are the trial decks of
+the block benches at tt unless stated otherwise.
+
+1 Section output collapsed to 0.6 V
+===================================
+
+The first unit section settled with both outputs near 0.6 V and its load pair
+starved. The cascoded PMOS loads were sized for a threshold of about 0.5 V,
+but pfet_01v8 has a threshold near 1.0 V at tt (0.99 V at W/L = 10/0.5, 1.03 V
+at 10/1), so the loads could not carry the 40 uA per side that the two pairs
+sink, and the common-mode loop ran out of range. The loads were widened to
+38/0.5 and a fixed share of their current now comes from a vtune unit (xtf)
+into the mirror diode, so the common-mode loop trims only the difference.
+
+2 PMOS cascode bias left the load in triode
+===========================================
+
+With a 1/1 diode for vcasp the cascode source sat 85 mV below vdd and the load
+device was in triode. The diode was made 1/4, which gives vcasp = 0.33 V at
+the design code and 0.13 V of Vds above Vdsat on the load. At code 63 the
+same bias leaves the cascode in triode (0.11 V against 0.21 V of Vdsat), which
+costs 0.45 dB a section there. This is acceptable while the typical code sits
+near 24, and is a point for the corner work.
+
+3 Shunt clamps on driven nodes pulled VCM to 1.39 V
+===================================================
+
+The first SPDT clamped whichever throw was open. At the end of a stage the
+open throw can be the last section's output, which is driven, so each idle
+stage pushed a few microamperes through its clamps into the VCM reference,
+a high-impedance node. In the channel, VCM rose to 1.39 V, the calibration
+settled at code 43 instead of about 24, and the gain spread reached 6.4 dB.
+Only throw b is clamped now, and the stages put throw b on nodes that nothing
+else drives (the first section's input, the reference wire at the stage end).
+VCM is 1.249 V in the same channel afterwards.
+
+4 Buffer loop gain read from device gm
+======================================
+
+The first buffer stability deck computed the return ratio from the device
+parameter gm of the feedback transistors. The sign-off tool renumbers devices
+in its runs, so the deck could not find them. The loops are now opened on a
+copy of the cell, at the gates of the feedback devices, and the loop gain is
+read with voltage and current injection (Middlebrook), which needs no device
+parameter.
+
+5 Latch threshold moved with the held state
+===========================================
+
+With the NAND set-reset latch wired straight to the comparator outputs, the
+threshold depended on the state it held, 0.9 mV off centre with about
+1.8 mV of hysteresis. Two inverters now sit between each comparator output
+and the latch, and the threshold moves by less than 0.1 mV between the held
+states (measured on an earlier sizing).
+
+6 Each operating point of the channel needs gmin stepping
+=========================================================
+
+A direct Newton solution of the unit section does not converge from zero,
+so every operating point of the channel falls back to gmin stepping (about
+6 s of the 36 s of a channel operating point; 30 s go to expanding the kit's
+device subcircuits). The code sweep therefore no longer runs an explicit
+operating point before each ac analysis, which halved its time.
