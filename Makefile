@@ -32,9 +32,9 @@ channel: build
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
 	@echo "---------------- signoff/pending"
 	@cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
 
 # the test command of the README
 check: setup build test signoff

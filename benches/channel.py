@@ -2,9 +2,6 @@
 # ----------------------------------------------------------------------
 # channel.py   whole channel: calibration, transients, code sweep
 # ----------------------------------------------------------------------
-import math
-import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -12,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ttd import decks, metrics, readers  # noqa: E402
+from ttd import bench, decks, metrics, readers  # noqa: E402
 
 ROOT = Path.cwd()
 PERIOD = 200e-9
@@ -27,26 +24,6 @@ COSIM = ROOT / "build" / "ttd_cal_cosim.vvp"
 def fail(message):
     print(f"channel: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def environment():
-    try:
-        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
-    except KeyError as missing:
-        fail(f"{missing} is not set; run under signoff")
-
-
-def run_ngspice(deck, work):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=stream,
-                                stderr=subprocess.STDOUT, timeout=3000)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
-    if result.returncode != 0 or bad:
-        fail(f"ngspice failed on {deck.name}: {(bad or ['exit ' + str(result.returncode)])[0]}")
 
 
 # ----------------------------------------------------------------------
@@ -137,19 +114,19 @@ def sweep_deck(header, netlist, code):
 
 
 def main():
-    header, netlist, work, vdd = environment()
+    header, netlist, work, vdd = bench.environment()
     if not COSIM.is_file():
         fail(f"{COSIM} is missing; run make build")
     started = time.time()
 
     deck = work / "transient.sp"
     deck.write_text(transient_deck(header, netlist, vdd))
-    run_ngspice(deck, work)
+    bench.run_ngspice(deck, work, 3000)
     tran = transient_figures(readers.read_raw(work / "transient.raw")[0], vdd)
 
     deck = work / "sweep.sp"
     deck.write_text(sweep_deck(header, netlist, tran["calibrated_code"]))
-    run_ngspice(deck, work)
+    bench.run_ngspice(deck, work, 3000)
     freq, responses = metrics.code_sweep(readers.read_raw(work / "sweep.raw"))
     ac = metrics.channel_figures(freq, responses)
 
@@ -170,4 +147,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (bench.BenchError, readers.ReaderError) as error:
+        fail(str(error))

@@ -2,14 +2,13 @@
 # ----------------------------------------------------------------------
 # headroom.py   Vds above Vdsat of every current source in the core
 # ----------------------------------------------------------------------
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ttd import decks, netlist, readers  # noqa: E402
+from ttd import bench, decks, netlist  # noqa: E402
 
 ROOT = Path.cwd()
 # gates of current sources and cascodes: the bias nets of each cell
@@ -40,11 +39,9 @@ def deck_text(header, netlist_path, devices):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
-        work = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        fail(f"{missing} is not set; run under signoff")
+        header, netlist_path, work, _ = bench.environment()
+    except bench.BenchError as error:
+        fail(str(error))
 
     text = netlist_path.read_text() + (ROOT / "cells" / "ttd_channel.spice").read_text()
     for stage in decks.STAGES:

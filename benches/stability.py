@@ -2,15 +2,13 @@
 # ----------------------------------------------------------------------
 # stability.py   phase margins of the section and buffer loops
 # ----------------------------------------------------------------------
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ttd import decks, loops, readers  # noqa: E402
+from ttd import bench, decks, loops, readers  # noqa: E402
 
 BIAS_ENDS = (0, 63)
 
@@ -35,17 +33,6 @@ LOOPS = {
 def fail(message):
     print(f"stability: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def run_ngspice(deck, work):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=stream,
-                                stderr=subprocess.STDOUT, timeout=1200)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if result.returncode != 0 or bad:
-        fail(f"ngspice failed on {deck.name}: {(bad or ['exit ' + str(result.returncode)])[0]}")
 
 
 # ----------------------------------------------------------------------
@@ -148,13 +135,7 @@ def margin_from(path):
 
 
 def main():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        work = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        fail(f"{missing} is not set; run under signoff")
+    header, netlist, work, vdd = bench.environment()
     root = Path.cwd()
 
     cases = []
@@ -169,7 +150,7 @@ def main():
         stem = f"{name}_{label}"
         deck = work / f"{stem}.sp"
         deck.write_text(loop_deck(header, netlist, root, vdd, code, name, circuit, f"{stem}.txt"))
-        run_ngspice(deck, work)
+        bench.run_ngspice(deck, work, 1200)
         margin = margin_from(work / f"{stem}.txt")
         print(f"{stem}_pm_deg = {margin:.2f}")
         worst[name] = min(margin, worst.get(name, margin))
@@ -178,4 +159,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (bench.BenchError, readers.ReaderError) as error:
+        fail(str(error))

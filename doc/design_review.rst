@@ -29,58 +29,142 @@ The findings below are listed in the order they were raised.
        at 0.2 V.
      - fatal
      - Common mode raised to 1.25 V (1.20 to 1.30 V).
-     - SPDT on-resistance over VCM +/- 0.1 V and a headroom report of every
-       current source at ss_1v7_0c: not run yet.
+     - spdt bench at ss_1v7_0c: 982 Ohm at 1.25 V and 1682 Ohm at
+       1.15 V, the worst of VCM +/- 0.1 V (met at VCM, 1.7 kOhm at the low
+       edge). headroom bench at ss_1v7_0c: see section 3.
    * - R2
      - The fifteen sections' third harmonics add nearly in phase, so the line
        misses -36 dBc at full swing unless each section runs far more current.
      - fatal
      - B0 has a gain of 0.5, so the line carries half the swing.
-     - thd row at every corner: not run yet.
+     - thd bench at tt: -53.1 dBc at 200 mVpp, code 15, bias code 27
+       (met). Other corners: not run yet.
    * - R3
      - A plain 6-bit DAC cannot both step finely and span the RC spread of
        1.64 to 1.79.
      - fatal
      - An offset leg of about 12 LSB, step 2.3% at the fast end.
-     - Calibrated code printed by the channel bench: not run yet.
+     - channel bench: calibrated code 24 at tt, 53 at ss_1v7_0c, 22 at
+       ff_1v9_85c, none at an end of the DAC. Crossings: not run yet.
    * - R4
      - With a follower gain below 1, Cf can never equal Ct, so a section with
        gm1 = G loses 0.12 dB at 5 MHz.
      - serious
      - gm1/G near 1.03 for unit gain at 5 MHz; followers at 20 uA.
-     - Section bench at tt (gain and group delay at 5 MHz): not run yet.
+     - section bench at tt, code 24: -0.026 dB and 12.58 ns phase delay
+       (12.16 ns group delay) at 5 MHz (met).
    * - R5
      - Output conductance of 1% of Gm costs 0.084 dB a section.
      - serious
      - Cascoded drains, common mode sensed at gates.
-     - Section bench DC and 5 MHz gain at tt: not run yet.
+     - section bench at tt, code 24: +0.20 dB at 1 kHz and -0.026 dB at
+       5 MHz, so gm1/G is 1.024 with the output conductance included
+       (met). gain_spread at tt: 0.45 dB (met).
    * - R6
      - The bias chain shared by all sections is not calibrated out in the
        mismatch row.
      - serious
      - Large reference and mirror devices, shared-chain Gm sigma of 0.3%.
-     - mismatch row: not run yet.
+     - mismatch bench at tt: see section 3.
    * - R7
      - The line offset moves the calibration decision by 1.3 ns sigma at the
        8-unit stage.
      - serious
      - Two searches, the second with B0 inverted, codes averaged.
-     - Calibration with mismatch: not run yet.
+     - Calibration with mismatch (30 samples, outside CI): not built yet,
+       listed as pending.
    * - R8
      - Calibration can start inside the bias start-up window, and a wrong
        first bit is not recovered.
      - serious
      - A 12-cycle wait before the first bit.
-     - Channel bench with rst_n released at the supply ramp's end: not run
-       yet.
+     - channel bench, rst_n released at the end of a 1 us supply ramp:
+       calibration done 7.60 us later at tt, ss_1v7_0c and ff_1v9_85c, with
+       the code-15 delay within 0.8, 2.4 and 0.3 ns of 187.5 ns (met).
+       startup bench at tt: 1.49 us (met).
    * - R9
      - The channel bench is long, and a planted fault on its rows would rerun
        it at every corner.
      - minor
      - Faults aimed at short benches.
-     - CI wall time in the README: not run yet.
+     - channel bench at tt: 9.2 minutes on one thread (met). CI wall time
+       in the README.
    * - R10
      - The 44 dB dynamic-range stretch is missed everywhere.
      - minor
      - Printed as a stretch row.
      - dynamic_range stretch row: not built yet (model).
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan, with no simulation behind it, raised the two
+cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and result
+   * - C1
+     - At the slow crossing the 8-unit stage output moves 3.14 mV/ns, and
+       30 mV of line offset (2% load mismatch over eight sections) is
+       9.7 ns. The spare codes absorb about 3 mV, so one pass stops at code
+       63 and the averaged code leaves code 15 about 7 ns long.
+     - serious
+     - Not fixed yet. The DAC span must reach past both crossings by the
+       equivalent delay of the 8-unit stage's offset limit, and the error
+       of averaging two codes must enter the budget. The corner runs of
+       this work already use 53 of the 63 codes at ss_1v7_0c without
+       mismatch.
+     - Calibration with mismatch at both crossings: not built yet, listed
+       as pending (review:C1).
+   * - C2
+     - The mean of two codes one apart is a half, and rounding it down
+       leaves the 8-unit delay up to 1.5 steps long, 5.7 ns at code 15 at
+       the fast corner.
+     - serious
+     - The logic rounds a half up to the higher code, (c1 + c2 + 1) / 2,
+       which keeps the error within -0.5 to +1 step.
+     - Logic testbench case with passes one code apart (c1 30, c2 29,
+       applied 30): passes (pytest, tests/test_logic.py).
+
+3 Runs made for the review
+==========================
+
+The runs below were made on the schematic of the first cut. They are design
+runs, not rows of the specification, and their figures are recorded here.
+
+3.1 Current-source headroom at ss_1v7_0c
+----------------------------------------
+
+The headroom bench (``signoff sim signoff/ttd.toml headroom --corner
+ss_1v7_0c``) finds the bias code by the latch-criterion search, selects code
+15 and holds the pins at both peaks of the 400 mVpp calibration tone. It
+lists Vds - Vdsat of the 542 transistors whose gates sit on a bias net. The
+search settles at code 61, and 97 of them are below 50 mV: in each of the
+15 sections the load-pair tails, the PMOS cascodes (-38 to -34 mV) and the
+two cascode-bias branches (xpn -91 mV, xnp), and in the buffers two loads.
+The start-up device of the reference (-249 mV) is off by design. R1 is
+therefore still open at the slow corner: the PMOS loads do not keep 0.45 V
+with a cascode at the current that the slow corner's code asks for.
+
+3.2 Stage order
+---------------
+
+scripts/reverse_order.py runs the thd and noise benches at tt with the stage
+order reversed (1, 2, 4, 8) at the bias code that the normal order finds
+(27). THD is -53.1 dBc in the normal order and -54.2 dBc reversed.
+REVERSE_NOISE
+
+3.3 Delay error with mismatch
+-----------------------------
+
+The mismatch bench at tt, 8 samples at the typical code, gives a worst
+delay error from 1.71 to 5.21 ns, so one sample misses 5 ns. The shared
+bias chain has a current sigma of 4.1%, far above the 0.3% in Gm that R6
+budgets. R6 is still open.

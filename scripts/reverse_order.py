@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------
 # reverse_order.py   THD and noise with the stages in order 1, 2, 4, 8
 # ----------------------------------------------------------------------
+import os
 import re
 import subprocess
 import sys
@@ -32,38 +33,70 @@ def reversed_core(text):
     return core.replace("ttd_core", "ttd_core_reverse")
 
 
-def run(bench, pdk):
+def fixed_code(code):
+    """Control lines that apply one bias code, in place of the search."""
+    lines = ["op", "let vsupply = v(vdd)", 'set vs = "$&vsupply"']
+    for bit in range(5, -1, -1):
+        lines.append(f"alter vbb{bit} dc = {'$vs' if (code >> bit) & 1 else '0'}")
+    lines.append(f'echo "bias_code = {code}"')
+    return "\n".join(lines) + "\n"
+
+
+def run(bench, pdk, code=None):
+    """Run a bench deck, in the reverse order at a given bias code when one is given."""
     deck_text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    channel = (ROOT / "cells" / "ttd_channel.spice").read_text()
-    deck_text = deck_text.replace(".include $ROOT/cells/ttd_channel.spice",
-                                  ".include $ROOT/cells/ttd_channel.spice\n" + reversed_core(channel))
-    deck_text = deck_text.replace("$ROOT", str(ROOT)).replace("ttd_core\n", "ttd_core_reverse\n")
-    # the search still watches the 8-unit stage, which now sits last
-    deck_text = deck_text.replace(".include " + str(ROOT / "benches" / "bias_search.inc"),
-                                  (ROOT / "benches" / "bias_search.inc").read_text()
-                                  .replace("xcore.l1p", "xcore.l7p").replace("xcore.l1n", "xcore.l7n"))
+    search = ".include $ROOT/benches/bias_search.inc"
+    if code is not None:
+        channel = (ROOT / "cells" / "ttd_channel.spice").read_text()
+        deck_text = deck_text.replace(".include $ROOT/cells/ttd_channel.spice",
+                                      ".include $ROOT/cells/ttd_channel.spice\n" + reversed_core(channel))
+        deck_text = deck_text.replace("ttd_core\n", "ttd_core_reverse\n").replace(search, fixed_code(code))
+        bench = f"{bench}_reverse"
+    else:
+        deck_text = deck_text.replace(search, (ROOT / "benches" / "bias_search.inc").read_text())
+    deck_text = deck_text.replace("$ROOT", str(ROOT))
     title, rest = deck_text.split("\n", 1)
     cells = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in LEAVES)
     deck = WORK / f"{bench}.sp"
     deck.write_text(f"{title}\n{HEADER.format(pdk=pdk)}{cells}\n{rest}")
+    deck_text = deck.read_text().replace("thd.raw", f"{bench}.raw").replace("noise.raw", f"{bench}.raw")
+    deck.write_text(deck_text)
     with open(deck.with_suffix(".log"), "w") as log:
         subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, stdout=log, stderr=subprocess.STDOUT, check=True)
+    found = re.search(r"^bias_code = (\d+)", deck.with_suffix(".log").read_text(), re.MULTILINE)
+    if found is None:
+        sys.exit(f"reverse_order: {deck.name} printed no bias code")
+    return int(found.group(1)), WORK / f"{bench}.raw"
+
+
+def thd_of(raw):
+    plot = readers.read_raw(raw)[0]
+    output = readers.vector(plot, "v(outp)") - readers.vector(plot, "v(outn)")
+    return readers.thd_dbc(readers.vector(plot, "time"), output, 5e6, 1.2e-6, 10)
+
+
+def noise_of(raw):
+    plot = readers.read_raw(raw)[0]
+    density = abs(readers.vector(plot, "onoise_spectrum"))
+    return 1e6 * readers.rms_noise(readers.vector(plot, "frequency").real, density, 1e6, 10e6)
 
 
 def main():
-    import os
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         sys.exit("reverse_order: PDK_ROOT is not set")
     WORK.mkdir(parents=True, exist_ok=True)
-    run("thd", pdk)
-    plot = readers.read_raw(WORK / "thd.raw")[0]
-    output = readers.vector(plot, "v(outp)") - readers.vector(plot, "v(outn)")
-    print(f"reverse_thd_dbc = {readers.thd_dbc(readers.vector(plot, 'time'), output, 5e6, 1.2e-6, 10):.3f}")
-    run("noise", pdk)
-    plot = readers.read_raw(WORK / "noise.raw")[0]
-    density = abs(readers.vector(plot, "onoise_spectrum"))
-    print(f"reverse_noise_uvrms = {1e6 * readers.rms_noise(readers.vector(plot, 'frequency').real, density, 1e6, 10e6):.2f}")
+
+    # the normal order finds the code, and the reverse order runs at the same code
+    code, raw = run("thd", pdk)
+    print(f"bias_code = {code}")
+    print(f"thd_dbc = {thd_of(raw):.3f}")
+    _, raw = run("thd", pdk, code)
+    print(f"reverse_thd_dbc = {thd_of(raw):.3f}")
+    _, raw = run("noise", pdk)
+    print(f"noise_uvrms = {noise_of(raw):.2f}")
+    _, raw = run("noise", pdk, code)
+    print(f"reverse_noise_uvrms = {noise_of(raw):.2f}")
 
 
 if __name__ == "__main__":

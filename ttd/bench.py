@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------
+# bench.py   sign-off environment and ngspice runs of command benches
+# ----------------------------------------------------------------------
+import os
+import subprocess
+from pathlib import Path
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """Header, netlist, run folder and supply of a sign-off command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run under signoff") from None
+
+
+def run_ngspice(deck, work, timeout):
+    """Run one deck in batch mode; any error line or a bad exit fails it."""
+    log = deck.with_suffix(".log")
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=stream,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck.name}: {(bad or ['exit ' + str(result.returncode)])[0]}")
+    return text

@@ -15,7 +15,28 @@ bias reference (constant gm, start-up, VCM 1.25 V) -> DAC, buffers, followers
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives the locked rows with the first-cut transistor circuits. Every figure comes from the schematic (no layout is drawn yet) and was made by `signoff sim signoff/ttd.toml BENCH --corner CORNER` on 2026-12-21, on the sources of this commit; the full `signoff run` of CI gives the same benches. Rows not yet met are listed, with their reasons, in `signoff/pending`.
+
+| Row | Limit | tt | ss_1v7_0c | ff_1v9_85c | Source |
+|---|---|---|---|---|---|
+| function (code-15 delay error, transient) | 5 ns | 0.82 ns | 2.41 ns | 0.33 ns | schematic, channel |
+| cal_time | 10 us | 7.60 us | 7.60 us | 7.60 us | schematic, channel |
+| cal_delay (worst code, phase delay at 5 MHz) | 5 ns | 2.66 ns | 3.56 ns | 2.22 ns | schematic, channel |
+| gd15_variation | 12 % | 9.71 % | 9.51 % | 9.26 % | schematic, channel |
+| gain_spread | 1.0 dB | 0.45 dB | 1.15 dB | 3.74 dB | schematic, channel |
+| power (tt only) | 5 mW | 4.51 mW | | | schematic, channel |
+| thd | -36 dBc | -53.1 dBc | | | schematic, thd |
+| noise | 600 uVrms | 774 uVrms | | | schematic, noise |
+| mismatch_delay (30 samples, tt only) | 5 ns | MISMATCH | | | schematic, mismatch |
+| latch_offset (30 samples, tt only) | 1 ns | 0.70 ns | | | schematic, latch |
+| section_cmfb_stability | 60 deg | 80.0 deg | | | schematic, stability |
+| buffer_stability | 60 deg | 85.8 deg | | | schematic, stability |
+| buffer_cmfb_stability | 60 deg | 61.7 deg | | | schematic, stability |
+| bias_startup | 2 us | 1.49 us | | | schematic, startup |
+| model_agreement, dynamic_range | | not built | | | model |
+| logic_bench, logic_reset, flow rows | | not built | | | logic bench, flow |
+
+The calibration settles at bias code 24 at tt, 53 at ss_1v7_0c and 22 at ff_1v9_85c. The channel bench, the longest run, took 9.2 minutes on one thread at tt. Empty cells were not run in this work; the CI run of `signoff run` runs them and prints their figures.
 
 ## 3 Use
 
@@ -41,3 +62,11 @@ The project needs these tools of the machine image: ngspice 45 (with d_cosim and
 | tests/ | pytest tests of the readers; test inputs in tests/cases/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, design notes |
+
+## 5 Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | findings of the plan reviews, their fixes and the runs that cover them |
+| doc/open_limits.rst | rows not met yet, with each attempt, its figure and its run |
+| doc/design_failures.rst | failures met while building the first cut, with cause and fix |
