@@ -9,7 +9,7 @@ CORNER  ?= tt
 RTL     := rtl/ttd_cal.sv rtl/ttd_cal_cosim.sv
 VVP     := build/ttd_cal_cosim.vvp
 
-.PHONY: all setup build test channel signoff check typical-code clean
+.PHONY: all setup build test channel signoff check typical-code reverse-order clean
 
 all: build
 
@@ -31,10 +31,13 @@ test:
 channel: build
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 
+# every configuration in signoff/, the included limits files aside
 signoff: build
 	@echo "---------------- signoff/pending"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    $(SIGNOFF) run $$config; \
+	done
 
 # the test command of the README
 check: setup build test signoff
@@ -42,6 +45,10 @@ check: setup build test signoff
 # generated: typical calibrated code for the mismatch bench
 typical-code: build
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt | $(PYTHON) scripts/typical_code.py > benches/typical_code.spice
+
+# design run: THD and noise with the stages in order 1, 2, 4, 8
+reverse-order:
+	$(PYTHON) scripts/reverse_order.py
 
 clean:
 	rm -rf build

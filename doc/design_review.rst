@@ -37,8 +37,8 @@ The findings below are listed in the order they were raised.
        misses -36 dBc at full swing unless each section runs far more current.
      - fatal
      - B0 has a gain of 0.5, so the line carries half the swing.
-     - thd bench at tt: -53.1 dBc at 200 mVpp, code 15, bias code 27
-       (met). Other corners: not run yet.
+     - thd row: -53.1 dBc at tt, -55.4 dBc at ss_1v7_0c, -69.4 dBc at
+       ff_1v9_85c (met).
    * - R3
      - A plain 6-bit DAC cannot both step finely and span the RC spread of
        1.64 to 1.79.
@@ -158,13 +158,17 @@ with a cascode at the current that the slow corner's code asks for.
 
 scripts/reverse_order.py runs the thd and noise benches at tt with the stage
 order reversed (1, 2, 4, 8) at the bias code that the normal order finds
-(27). THD is -53.1 dBc in the normal order and -54.2 dBc reversed.
-REVERSE_NOISE
+(27), with ``python3 scripts/reverse_order.py`` (make reverse-order). THD is
+-53.1 dBc in the normal order and -54.2 dBc reversed, and the output noise
+over 1 to 10 MHz is 774 uVrms in the normal order and 782 uVrms reversed.
+The order costs little in either, as the plan expects, so the 8-unit stage
+stays first, where the latch sees only B0 and one switch pair in front of
+it.
 
 3.3 Delay error with mismatch
 -----------------------------
 
-The mismatch bench at tt, 8 samples at the typical code, gives a worst
-delay error from 1.71 to 5.21 ns, so one sample misses 5 ns. The shared
-bias chain has a current sigma of 4.1%, far above the 0.3% in Gm that R6
+The mismatch row at tt, 30 samples at the typical code 24, gives a worst
+delay error from 1.31 to 5.21 ns, and 2 samples miss 5 ns. The shared bias
+chain has a current sigma of 4.1%, far above the 0.3% in Gm that R6
 budgets. R6 is still open.

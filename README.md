@@ -15,28 +15,28 @@ bias reference (constant gm, start-up, VCM 1.25 V) -> DAC, buffers, followers
 
 ## 2 Results
 
-The table below gives the locked rows with the first-cut transistor circuits. Every figure comes from the schematic (no layout is drawn yet) and was made by `signoff sim signoff/ttd.toml BENCH --corner CORNER` on 2026-12-21, on the sources of this commit; the full `signoff run` of CI gives the same benches. Rows not yet met are listed, with their reasons, in `signoff/pending`.
+The table below gives the locked rows with the first-cut transistor circuits. Every figure comes from the schematic, since no layout is drawn yet. They were made by `signoff run signoff/ttd.toml` in a clean clone of commit 8393551 on 2026-12-21 (the spec check took 36 minutes on 8 cores shared with other runs); the circuits and benches have not changed since. Rows not yet met stand, with their reasons, in `signoff/pending`, and doc/open_limits.rst records the attempts on them.
 
-| Row | Limit | tt | ss_1v7_0c | ff_1v9_85c | Source |
+| Row | Limit | tt | ss_1v7_0c | ff_1v9_85c | Status |
 |---|---|---|---|---|---|
-| function (code-15 delay error, transient) | 5 ns | 0.82 ns | 2.41 ns | 0.33 ns | schematic, channel |
-| cal_time | 10 us | 7.60 us | 7.60 us | 7.60 us | schematic, channel |
-| cal_delay (worst code, phase delay at 5 MHz) | 5 ns | 2.66 ns | 3.56 ns | 2.22 ns | schematic, channel |
-| gd15_variation | 12 % | 9.71 % | 9.51 % | 9.26 % | schematic, channel |
-| gain_spread | 1.0 dB | 0.45 dB | 1.15 dB | 3.74 dB | schematic, channel |
-| power (tt only) | 5 mW | 4.51 mW | | | schematic, channel |
-| thd | -36 dBc | -53.1 dBc | | | schematic, thd |
-| noise | 600 uVrms | 774 uVrms | | | schematic, noise |
-| mismatch_delay (30 samples, tt only) | 5 ns | MISMATCH | | | schematic, mismatch |
-| latch_offset (30 samples, tt only) | 1 ns | 0.70 ns | | | schematic, latch |
-| section_cmfb_stability | 60 deg | 80.0 deg | | | schematic, stability |
-| buffer_stability | 60 deg | 85.8 deg | | | schematic, stability |
-| buffer_cmfb_stability | 60 deg | 61.7 deg | | | schematic, stability |
-| bias_startup | 2 us | 1.49 us | | | schematic, startup |
-| model_agreement, dynamic_range | | not built | | | model |
-| logic_bench, logic_reset, flow rows | | not built | | | logic bench, flow |
+| function_tt, function (code-15 delay error, transient) | 5 ns | 0.82 ns | 2.41 ns | 0.33 ns | met |
+| cal_time | 10 us | 7.60 us | 7.60 us | 7.60 us | met |
+| cal_delay (worst code, phase delay at 5 MHz) | 5 ns | 2.66 ns | 3.56 ns | 2.22 ns | met |
+| gd15_variation | 12 % | 9.71 % | 9.51 % | 9.26 % | met |
+| gain_spread | 1.0 dB | 0.45 dB | 1.15 dB | 3.74 dB | pending |
+| power (tt only) | 5 mW | 4.51 mW | | | met |
+| thd | -36 dBc | -53.1 dBc | -55.4 dBc | -69.4 dBc | met |
+| noise | 600 uVrms | 774 uVrms | 706 uVrms | 760 uVrms | pending |
+| mismatch_delay (30 samples, tt only) | 5 ns | 5.21 ns, 2 samples over | | | pending |
+| latch_offset (30 samples, tt only) | 1 ns | 0.70 ns | | | met |
+| section_cmfb_stability | 60 deg | 80.0 deg | 91.4 deg | 73.4 deg | met |
+| buffer_stability | 60 deg | 85.8 deg | 85.6 deg | 85.8 deg | met |
+| buffer_cmfb_stability | 60 deg | 61.7 deg | 61.3 deg | 65.3 deg | met |
+| bias_startup | 2 us | 1.49 us | 1.55 us | 1.50 us | met |
+| model_agreement, dynamic_range (stretch) | 3 %, 44 dB | | | | pending, model not built |
+| logic_bench, logic_reset, flow rows | | | | | pending, not built |
 
-The calibration settles at bias code 24 at tt, 53 at ss_1v7_0c and 22 at ff_1v9_85c. The channel bench, the longest run, took 9.2 minutes on one thread at tt. Empty cells were not run in this work; the CI run of `signoff run` runs them and prints their figures.
+The calibration settles at bias code 24 at tt, 53 at ss_1v7_0c and 22 at ff_1v9_85c. The channel bench, the longest run, took 9.2 minutes on one thread at tt (`make channel`, same sources).
 
 ## 3 Use
 
