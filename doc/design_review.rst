@@ -7,7 +7,11 @@ only the specification, the plan and the locked limits. They worked concrete
 cases through it and reported faults that they could show. The plan was fixed
 before the first circuit was drawn. The table below keeps each finding, its
 fix, and the run that covers it, with the result of that run where it has been
-made.
+made. Every result is from the schematic. Row figures come from the full
+``signoff run signoff/ttd.toml`` of CI (``bash .ci/run`` in a clean clone
+of commit 335f82a), and the figures of the design benches
+(spdt, section, headroom) from ``signoff sim signoff/ttd.toml BENCH --corner
+CORNER`` on the same sources, both on 2026-12-21.
 
 1 Findings of the first review
 ==============================

@@ -32,10 +32,10 @@ Attempt 1 is the first cut: the worst of 8 samples at tt is 5.21 ns against
 ``signoff sim signoff/ttd.toml mismatch --corner tt --samples 8``; the
 sign-off run takes 30). The bias chain shared by all sections has a current
 sigma of 4.1% (reference and DAC trial run of 30 samples), against the 0.3%
-in Gm that the plan budgets. Its diode and PMOS mirrors would need several
-hundred square micrometres each to reach the budget, so the next attempt
-revisits the error budget of the plan and the chain's device areas
-together.
+in Gm budgeted in section 6 of the architecture (Abatau delay channel:
+architecture). Its diode and PMOS mirrors would need several hundred square
+micrometres each to reach that budget, so the next attempt revisits the
+error budget and the chain's device areas together.
 
 3 Gain spread at the corners
 ============================
@@ -47,5 +47,6 @@ ff_1v9_85c the one-section stage gains 0.67 dB and the 8-unit stage loses
 on the calibrated code (22 there). The section bench holds 0 +/- 0.04 dB
 only near code 24 at tt: it gives -0.54 dB at code 0 and -0.45 dB at code 63,
 where the PMOS cascode leaves saturation. The next attempt equalises the
-stage-end load of every section with dummies, as the plan asks, and makes
+stage-end load of every section with dummies, as section 4 of the
+architecture asks, and makes
 the cascode bias track the load current over the code range.

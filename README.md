@@ -15,7 +15,7 @@ bias reference (constant gm, start-up, VCM 1.25 V) -> DAC, buffers, followers
 
 ## 2 Results
 
-The table below gives the locked rows with the first-cut transistor circuits. Every figure comes from the schematic, since no layout is drawn yet. They were made by `signoff run signoff/ttd.toml` in a clean clone of commit 8393551 on 2026-12-21 (the spec check took 36 minutes on 8 cores shared with other runs); the circuits and benches have not changed since. Rows not yet met stand, with their reasons, in `signoff/pending`, and doc/open_limits.rst records the attempts on them.
+The table below gives the locked rows with the first-cut transistor circuits. Every figure comes from the schematic, since no layout is drawn yet. They were made by `bash .ci/run` (`signoff run signoff/ttd.toml`) in a clean clone of commit 335f82a with an empty HOME on 2026-12-21, which ended in SIGNOFF OPEN after 30 minutes on 8 cores; the circuits and benches have not changed since. Rows not yet met stand, with their reasons, in `signoff/pending`, and doc/open_limits.rst records the attempts on them.
 
 | Row | Limit | tt | ss_1v7_0c | ff_1v9_85c | Status |
 |---|---|---|---|---|---|
