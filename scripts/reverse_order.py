@@ -4,12 +4,11 @@
 # ----------------------------------------------------------------------
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ttd import readers  # noqa: E402
+from ttd import bench, metrics  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "reverse_order"
@@ -42,43 +41,36 @@ def fixed_code(code):
     return "\n".join(lines) + "\n"
 
 
-def run(bench, pdk, code=None):
+def run(name, pdk, code=None):
     """Run a bench deck, in the reverse order at a given bias code when one is given."""
-    deck_text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    deck_text = (ROOT / "benches" / f"{name}.sp").read_text()
     search = ".include $ROOT/benches/bias_search.inc"
     if code is not None:
         channel = (ROOT / "cells" / "ttd_channel.spice").read_text()
         deck_text = deck_text.replace(".include $ROOT/cells/ttd_channel.spice",
                                       ".include $ROOT/cells/ttd_channel.spice\n" + reversed_core(channel))
         deck_text = deck_text.replace("ttd_core\n", "ttd_core_reverse\n").replace(search, fixed_code(code))
-        bench = f"{bench}_reverse"
+        name = f"{name}_reverse"
     else:
         deck_text = deck_text.replace(search, (ROOT / "benches" / "bias_search.inc").read_text())
     deck_text = deck_text.replace("$ROOT", str(ROOT))
     title, rest = deck_text.split("\n", 1)
-    cells = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in LEAVES)
-    deck = WORK / f"{bench}.sp"
+    cells = "\n".join(f".include {ROOT / 'cells' / (leaf + '.spice')}" for leaf in LEAVES)
+    rest = rest.replace("thd.raw", f"{name}.raw").replace("noise.raw", f"{name}.raw")
+    deck = WORK / f"{name}.sp"
     deck.write_text(f"{title}\n{HEADER.format(pdk=pdk)}{cells}\n{rest}")
-    deck_text = deck.read_text().replace("thd.raw", f"{bench}.raw").replace("noise.raw", f"{bench}.raw")
-    deck.write_text(deck_text)
-    with open(deck.with_suffix(".log"), "w") as log:
-        subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, stdout=log, stderr=subprocess.STDOUT, check=True)
-    found = re.search(r"^bias_code = (\d+)", deck.with_suffix(".log").read_text(), re.MULTILINE)
+    log = bench_run(deck)
+    found = re.search(r"^bias_code = (\d+)", log, re.MULTILINE)
     if found is None:
         sys.exit(f"reverse_order: {deck.name} printed no bias code")
-    return int(found.group(1)), WORK / f"{bench}.raw"
+    return int(found.group(1)), WORK / f"{name}.raw"
 
 
-def thd_of(raw):
-    plot = readers.read_raw(raw)[0]
-    output = readers.vector(plot, "v(outp)") - readers.vector(plot, "v(outn)")
-    return readers.thd_dbc(readers.vector(plot, "time"), output, 5e6, 1.2e-6, 10)
-
-
-def noise_of(raw):
-    plot = readers.read_raw(raw)[0]
-    density = abs(readers.vector(plot, "onoise_spectrum"))
-    return 1e6 * readers.rms_noise(readers.vector(plot, "frequency").real, density, 1e6, 10e6)
+def bench_run(deck):
+    try:
+        return bench.run_ngspice(deck, WORK, 3000)
+    except bench.BenchError as error:
+        sys.exit(f"reverse_order: {error}")
 
 
 def main():
@@ -90,13 +82,13 @@ def main():
     # the normal order finds the code, and the reverse order runs at the same code
     code, raw = run("thd", pdk)
     print(f"bias_code = {code}")
-    print(f"thd_dbc = {thd_of(raw):.3f}")
+    print(f"thd_dbc = {metrics.output_thd_dbc(raw):.3f}")
     _, raw = run("thd", pdk, code)
-    print(f"reverse_thd_dbc = {thd_of(raw):.3f}")
+    print(f"reverse_thd_dbc = {metrics.output_thd_dbc(raw):.3f}")
     _, raw = run("noise", pdk)
-    print(f"noise_uvrms = {noise_of(raw):.2f}")
+    print(f"noise_uvrms = {metrics.output_noise_uvrms(raw):.2f}")
     _, raw = run("noise", pdk, code)
-    print(f"reverse_noise_uvrms = {noise_of(raw):.2f}")
+    print(f"reverse_noise_uvrms = {metrics.output_noise_uvrms(raw):.2f}")
 
 
 if __name__ == "__main__":

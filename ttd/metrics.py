@@ -41,3 +41,17 @@ def channel_figures(freq, responses):
         "gain_spread_db": max(gains) - min(gains),
         "gd15_variation_pct": readers.variation_pct(freq, relative, 2.5e6, 7.5e6, F0),
     }
+
+
+def output_thd_dbc(raw):
+    """THD of the differential output in a code-15 transient, ten periods from 1.2 us."""
+    plot = readers.read_raw(raw)[0]
+    output = readers.vector(plot, "v(outp)") - readers.vector(plot, "v(outn)")
+    return readers.thd_dbc(readers.vector(plot, "time"), output, F0, 1.2e-6, 10)
+
+
+def output_noise_uvrms(raw):
+    """rms of the differential output noise density over 1 to 10 MHz, in uV."""
+    plot = readers.read_raw(raw)[0]
+    density = abs(readers.vector(plot, "onoise_spectrum"))
+    return 1e6 * readers.rms_noise(readers.vector(plot, "frequency").real, density, 1e6, 10e6)
