@@ -28,5 +28,11 @@ def test_calibration_sequence(tmp_path):
     assert "c1 30 c2 29 expected 30 got 30" in text
 
 
+def test_trial_settles_before_its_sample(tmp_path):
+    text = run_testbench(tmp_path)
+    assert figure(text, "decisions") > 100, text
+    assert figure(text, "short_settles") == 0, text
+
+
 def test_no_unknown_output_after_reset(tmp_path):
     assert figure(run_testbench(tmp_path), "reset_x_outputs") == 0

@@ -43,6 +43,40 @@ module ttd_cal_tb;
                $time, code_out, bias_code, swap, lclk, cal_done);
     end
 
+  // trial timing: a code changes only on a falling edge, and the latch edge
+  // that decides it came at least 1.5 periods after the previous change
+  realtime code_changed = 0;
+  realtime sample_time[2] = '{0, 0};
+  realtime sample_settle[2] = '{1e9, 1e9};
+  int short_settles = 0;
+  int decisions = 0;
+
+  always @(posedge lclk) begin
+    sample_time[1]   = sample_time[0];
+    sample_settle[1] = sample_settle[0];
+    sample_time[0]   = $realtime;
+    sample_settle[0] = $realtime - code_changed;
+  end
+
+  // the deciding edge is the last latch edge at least 50 ns before the change
+  always @(bias_code or swap or cal_done)
+    if (rst_n && $realtime > 0) begin
+      realtime settle;
+      if (clk !== 1'b0) begin
+        failures++;
+        $display("code changed with clk high at %0t", $time);
+      end
+      settle = ($realtime - sample_time[0] >= 50) ? sample_settle[0] : sample_settle[1];
+      if (lclk_edges > 0 && $realtime - sample_time[0] < 250) begin
+        decisions++;
+        if (settle < 299.0) begin
+          short_settles++;
+          $display("trial sampled %0.1f ns after it was applied, at %0t", settle, $time);
+        end
+      end
+      code_changed = $realtime;
+    end
+
   // lclk may only rise with clk
   always @(posedge lclk)
     if (clk !== 1'b1) begin
@@ -141,6 +175,9 @@ module ttd_cal_tb;
     #150 check("lclk stopped in reset", !lclk);
     run_case(25.0, 1.0, 77.0);
 
+    check("trial settling", short_settles == 0 && decisions > 0);
+    $display("decisions = %0d", decisions);
+    $display("short_settles = %0d", short_settles);
     $display("failures = %0d", failures);
     $display("reset_x_outputs = %0d", reset_x_outputs);
     $finish;
