@@ -9,7 +9,7 @@ CORNER  ?= tt
 RTL     := rtl/ttd_cal.sv rtl/ttd_cal_cosim.sv
 VVP     := build/ttd_cal_cosim.vvp
 
-.PHONY: all setup build test channel signoff check typical-code reverse-order clean
+.PHONY: all setup build test channel signoff check calibrated-codes reverse-order clean
 
 all: build
 
@@ -42,9 +42,12 @@ signoff: build
 # the test command of the README
 check: setup build test signoff
 
-# generated: typical calibrated code for the mismatch bench
-typical-code: build
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt | $(PYTHON) scripts/typical_code.py > benches/typical_code.spice
+# generated: calibrated codes of the corners for the thd, noise and mismatch benches
+calibrated-codes: build
+	@set -e; for corner in tt ss_1v7_0c ff_1v9_85c; do \
+	    $(SIGNOFF) sim $(CONFIG) channel --corner $$corner; \
+	done | tee build/calibrated_codes.log
+	$(PYTHON) scripts/calibrated_codes.py < build/calibrated_codes.log
 
 # design run: THD and noise with the stages in order 1, 2, 4, 8
 reverse-order:

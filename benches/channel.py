@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------
 # channel.py   whole channel: calibration, transients, code sweep
 # ----------------------------------------------------------------------
+import os
 import sys
 import time
 from pathlib import Path
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ttd import bench, decks, metrics, readers  # noqa: E402
+from ttd import bench, calibration, decks, metrics, readers  # noqa: E402
 
 ROOT = Path.cwd()
 PERIOD = 200e-9
@@ -106,11 +107,8 @@ def transient_figures(plot, vdd):
 # ----------------------------------------------------------------------
 def sweep_deck(header, netlist, code):
     """The mismatch bench's code sweep, at this run's calibrated code."""
-    text = (ROOT / "benches" / "mismatch.sp").read_text()
-    text = text.replace(".include $ROOT/benches/typical_code.spice", f".param typical_code = {code}")
-    text = text.replace("$ROOT", str(ROOT))
-    title, rest = text.split("\n", 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+    text = decks.assemble(ROOT / "benches" / "mismatch.sp", header, netlist, ROOT, typical_code=code)
+    return text.replace(f".include {ROOT}/benches/typical_code.spice\n", "")
 
 
 def main():
@@ -132,6 +130,11 @@ def main():
 
     relative = readers.nearest_branch(tran["tran_relative"], PERIOD, ac["delays_ns"][15] * 1e-9)
     print(f"calibrated_code = {tran['calibrated_code']}")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner in calibration.read_codes():
+        print(f"code_drift = {abs(tran['calibrated_code'] - calibration.code_for(corner))}")
+    else:
+        print(f"channel: no calibrated code for {corner} in the code file, so no code_drift", file=sys.stderr)
     print(f"cal_time_us = {tran['cal_time_us']:.4f}")
     print(f"tran_delay15_ns = {1e9 * relative:.4f}")
     print(f"tran_delay15_error_ns = {abs(1e9 * relative - 15 * 12.5):.4f}")
@@ -139,6 +142,9 @@ def main():
     for code, (delay, gain) in enumerate(zip(ac["delays_ns"], ac["gains_db"])):
         print(f"delay_code{code}_ns = {delay:.4f}")
         print(f"gain_code{code}_db = {gain:.4f}")
+    for stage in (1, 2, 4):
+        error = ac["delays_ns"][stage] - stage / 8 * ac["delays_ns"][8]
+        print(f"stage{stage}_error_ns = {error:.4f}")
     print(f"delay_error_ns = {ac['delay_error_ns']:.4f}")
     print(f"worst_code = {ac['worst_code']}")
     print(f"gain_spread_db = {ac['gain_spread_db']:.4f}")

@@ -15,6 +15,8 @@ ROOT = Path.cwd()
 BIAS_GATES = {"vtune", "vbias", "vpb", "vcasn", "vcasp", "y", "iref", "pcore", "ncore"}
 # the calibration tone at its peaks, 400 mVpp differential at the pins
 PEAKS = ((1.3, 1.1), (1.1, 1.3))
+# the highest code draws the most current, so it leaves the least headroom
+BIAS_CODE = 63
 
 
 def fail(message):
@@ -23,13 +25,11 @@ def fail(message):
 
 
 def deck_text(header, netlist_path, devices):
-    body = (ROOT / "benches" / "noise.sp").read_text()
-    body = body.split(".control", 1)[0].split("\n", 1)[1]
-    body = body.replace(".options sparse\n", "").replace("$ROOT", str(ROOT))
-    lines = ["* current-source headroom at the calibration swing", f".include {header}",
-             f".include {netlist_path}", body, ".control", "set num_threads=1",
-             (ROOT / "benches" / "bias_search.inc").read_text(),
-             "alter vc2 dc = $vs", "alter vc1 dc = $vs", "alter vc0 dc = $vs"]
+    body = decks.assemble(ROOT / "benches" / "noise.sp", header, netlist_path, ROOT, bias_code=BIAS_CODE)
+    body = body.split(".control", 1)[0].replace(".options sparse\n", "")
+    core = (ROOT / "benches" / "channel_core.inc").read_text().replace("$ROOT", str(ROOT))
+    body = body.replace(f".include {ROOT}/benches/channel_core.inc", core)
+    lines = [body, ".control", "set num_threads=1"]
     for index, (plus, minus) in enumerate(PEAKS):
         lines += [f"alter vsp dc = {plus}", f"alter vsn dc = {minus}", "op", f"echo \"peak {index}\""]
         lines += [f"print @{device}[vds] @{device}[vdsat]" for device in devices]
@@ -77,10 +77,7 @@ def main():
         for worst, device, cell in margins:
             report.write(f"{1e3 * worst:8.1f} mV  {cell:10s} {device}\n")
     short = [entry for entry in margins if entry[0] < 0.05]
-    code = re.search(r"bias_code = (\d+)", output)
-    if code is None:
-        fail("the bias search printed no code")
-    print(f"bias_code = {code.group(1)}")
+    print(f"bias_code = {BIAS_CODE}")
     print(f"headroom_sources = {len(margins)}")
     print(f"headroom_min_mv = {1e3 * margins[0][0]:.1f}")
     print(f"headroom_short_count = {len(short)}")

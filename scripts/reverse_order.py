@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ttd import bench, metrics  # noqa: E402
+from ttd import bench, calibration, metrics  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "reverse_order"
@@ -32,38 +32,25 @@ def reversed_core(text):
     return core.replace("ttd_core", "ttd_core_reverse")
 
 
-def fixed_code(code):
-    """Control lines that apply one bias code, in place of the search."""
-    lines = ["op", "let vsupply = v(vdd)", 'set vs = "$&vsupply"']
-    for bit in range(5, -1, -1):
-        lines.append(f"alter vbb{bit} dc = {'$vs' if (code >> bit) & 1 else '0'}")
-    lines.append(f'echo "bias_code = {code}"')
-    return "\n".join(lines) + "\n"
-
-
-def run(name, pdk, code=None):
-    """Run a bench deck, in the reverse order at a given bias code when one is given."""
+def run(name, pdk, code, reverse):
+    """Run a bench deck at a given bias code, in the normal or the reverse order."""
     deck_text = (ROOT / "benches" / f"{name}.sp").read_text()
-    search = ".include $ROOT/benches/bias_search.inc"
-    if code is not None:
+    core = (ROOT / "benches" / "channel_core.inc").read_text()
+    if reverse:
         channel = (ROOT / "cells" / "ttd_channel.spice").read_text()
-        deck_text = deck_text.replace(".include $ROOT/cells/ttd_channel.spice",
-                                      ".include $ROOT/cells/ttd_channel.spice\n" + reversed_core(channel))
-        deck_text = deck_text.replace("ttd_core\n", "ttd_core_reverse\n").replace(search, fixed_code(code))
+        core = core.replace(".include $ROOT/cells/ttd_channel.spice",
+                            ".include $ROOT/cells/ttd_channel.spice\n" + reversed_core(channel))
+        core = core.replace(" ttd_core\n", " ttd_core_reverse\n")
         name = f"{name}_reverse"
-    else:
-        deck_text = deck_text.replace(search, (ROOT / "benches" / "bias_search.inc").read_text())
-    deck_text = deck_text.replace("$ROOT", str(ROOT))
+    deck_text = deck_text.replace(".include $ROOT/benches/channel_core.inc", core).replace("$ROOT", str(ROOT))
     title, rest = deck_text.split("\n", 1)
     cells = "\n".join(f".include {ROOT / 'cells' / (leaf + '.spice')}" for leaf in LEAVES)
     rest = rest.replace("thd.raw", f"{name}.raw").replace("noise.raw", f"{name}.raw")
+    rest = rest.replace("noise_total.raw", f"{name}_total.raw")
     deck = WORK / f"{name}.sp"
-    deck.write_text(f"{title}\n{HEADER.format(pdk=pdk)}{cells}\n{rest}")
-    log = bench_run(deck)
-    found = re.search(r"^bias_code = (\d+)", log, re.MULTILINE)
-    if found is None:
-        sys.exit(f"reverse_order: {deck.name} printed no bias code")
-    return int(found.group(1)), WORK / f"{name}.raw"
+    deck.write_text(f"{title}\n{HEADER.format(pdk=pdk)}.param bias_code = {code}\n{cells}\n{rest}")
+    bench_run(deck)
+    return WORK / f"{name}.raw"
 
 
 def bench_run(deck):
@@ -79,16 +66,13 @@ def main():
         sys.exit("reverse_order: PDK_ROOT is not set")
     WORK.mkdir(parents=True, exist_ok=True)
 
-    # the normal order finds the code, and the reverse order runs at the same code
-    code, raw = run("thd", pdk)
+    # both orders at the typical calibrated code
+    code = calibration.code_for("tt")
     print(f"bias_code = {code}")
-    print(f"thd_dbc = {metrics.output_thd_dbc(raw):.3f}")
-    _, raw = run("thd", pdk, code)
-    print(f"reverse_thd_dbc = {metrics.output_thd_dbc(raw):.3f}")
-    _, raw = run("noise", pdk)
-    print(f"noise_uvrms = {metrics.output_noise_uvrms(raw):.2f}")
-    _, raw = run("noise", pdk, code)
-    print(f"reverse_noise_uvrms = {metrics.output_noise_uvrms(raw):.2f}")
+    print(f"thd_dbc = {metrics.output_thd_dbc(run('thd', pdk, code, False)):.3f}")
+    print(f"reverse_thd_dbc = {metrics.output_thd_dbc(run('thd', pdk, code, True)):.3f}")
+    print(f"noise_uvrms = {metrics.output_noise_uvrms(run('noise', pdk, code, False)):.2f}")
+    print(f"reverse_noise_uvrms = {metrics.output_noise_uvrms(run('noise', pdk, code, True)):.2f}")
 
 
 if __name__ == "__main__":

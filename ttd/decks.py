@@ -31,3 +31,12 @@ xclp  outp vss  sky130_fd_pr__cap_mim_m3_1 {load}
 xcln  outn vss  sky130_fd_pr__cap_mim_m3_1 {load}
 vss   vss  0    0
 """.format(load=LOAD_SIDE)
+
+
+def assemble(template, header, netlist, root, **params):
+    """A command bench's deck: the template with the sign-off header, netlist and parameters."""
+    text = Path(template).read_text().replace("$ROOT", str(root))
+    title, rest = text.split("\n", 1)
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".param {name} = {value}" for name, value in params.items()]
+    return "\n".join(lines) + "\n" + rest
