@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+PYTHON_EXE ?= $(PYTHON)
 CONFIG  := signoff/ttd.toml
 CORNER  ?= tt
 
 RTL     := rtl/ttd_cal.sv rtl/ttd_cal_cosim.sv
 VVP     := build/ttd_cal_cosim.vvp
 
-.PHONY: all setup build test channel signoff check calibrated-codes reverse-order clean
+.PHONY: all setup build test channel signoff check calibrated-codes reverse-order layout layout-picture clean
 
 all: build
 
@@ -32,7 +33,7 @@ channel: build
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 
 # every configuration in signoff/, the included limits files aside
-signoff: build
+signoff: build layout
 	@echo "---------------- signoff/pending"
 	@cat signoff/pending
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
@@ -52,6 +53,16 @@ calibrated-codes: build
 # design run: THD and noise with the stages in order 1, 2, 4, 8
 reverse-order:
 	$(PYTHON) scripts/reverse_order.py
+
+# drawn stage and its unit section, GDS under build/gds
+layout: build/gds/ttd_stage8.gds
+
+build/gds/ttd_stage8.gds: layout/ttd_stage8.py
+	$(PYTHON_EXE) layout/ttd_stage8.py build/gds
+
+# the committed picture of the stage
+layout-picture:
+	$(PYTHON_EXE) layout/ttd_stage8.py build/gds --picture doc/ttd_stage8_layout.png
 
 clean:
 	rm -rf build

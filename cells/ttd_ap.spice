@@ -51,10 +51,4 @@ xn1   vcasn vcasn  n1    vss  sky130_fd_pr__nfet_01v8   w=2    l=1   ad=0.58 as=
 xn2   n1    n1     vss   vss  sky130_fd_pr__nfet_01v8   w=2    l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lower diode
 xpp   vcasp vcasp  vdd   vdd  sky130_fd_pr__pfet_01v8   w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ weak diode, vcasp 0.33 V keeps xp1a saturated
 xnp   vcasp vtune  vss   vss  sky130_fd_pr__nfet_01v8   w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half unit
-
-* wire loads
-cw_outp outp vss 5f   $ wire estimate
-cw_outn outn vss 5f   $ wire estimate
-cw_fa   fa   vss 3f   $ wire estimate
-cw_fb   fb   vss 3f   $ wire estimate
 .ends ttd_ap

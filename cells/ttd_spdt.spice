@@ -17,9 +17,4 @@ xnb   com  sel   b    vss  sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 p
 * pulls DC current out of the high-impedance VCM reference.
 xpcb  b    sel   vcm  vdd  sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ holds the idle node at VCM
 xncb  b    selb  vcm  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum
-
-* wire loads
-cw_com com vss 3f   $ wire estimate
-cw_a   a   vss 3f   $ wire estimate
-cw_b   b   vss 3f   $ wire estimate
 .ends ttd_spdt

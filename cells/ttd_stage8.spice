@@ -24,9 +24,4 @@ xap8  dp7 dn7 dp8 dn8 vcm vtune vdd vss ttd_ap
 * output throws, section end on a and the reference wire on the clamped b
 xsop  outp dp8 rp  selb sel vcm vdd vss ttd_spdt
 xson  outn dn8 rn  selb sel vcm vdd vss ttd_spdt
-
-* wire loads
-cw_rp   rp   vss 45f   $ wire estimate, reference path spans the section row
-cw_rn   rn   vss 45f   $ wire estimate
-cw_selb selb vss 10f   $ wire estimate
 .ends ttd_stage8
