@@ -10,7 +10,7 @@ CORNER  ?= tt
 RTL     := rtl/ttd_cal.sv rtl/ttd_cal_cosim.sv
 VVP     := build/ttd_cal_cosim.vvp
 
-.PHONY: all setup build test channel signoff check calibrated-codes reverse-order layout layout-picture clean
+.PHONY: all setup build test channel signoff check calibrated-codes wire-estimates reverse-order layout layout-picture clean
 
 all: build
 
@@ -66,3 +66,8 @@ layout-picture:
 
 clean:
 	rm -rf build
+
+# generated: wire loads of the undrawn stages, from the drawn stage's extraction
+wire-estimates: layout
+	$(SIGNOFF) extract signoff/ttd_stage8.toml ttd_stage8
+	$(PYTHON) scripts/wire_estimates.py

@@ -10,11 +10,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ttd import bench, calibration, decks, metrics, readers  # noqa: E402
+from ttd import bench, calibration, decks, metrics, readers, transient  # noqa: E402
 
 ROOT = Path.cwd()
-PERIOD = 200e-9
-RAMP = 1e-6
+PERIOD = transient.PERIOD
 CODE0_WINDOW = (9.6e-6, 10.8e-6)
 CODE15_AT = 10.8e-6
 CODE15_WINDOW = (11.6e-6, 12.8e-6)
@@ -30,75 +29,17 @@ def fail(message):
 # ----------------------------------------------------------------------
 # calibration and transients
 # ----------------------------------------------------------------------
-def transient_deck(header, netlist, vdd):
-    code15 = f"{CODE15_AT:g} 0 {CODE15_AT + 2e-9:g} {vdd:g}"
-    return f"""* channel transient: calibration, code 0, code 15
-.include {header}
-.include {netlist}
-{decks.upper_levels(ROOT)}
-.model ttd_cal_model d_cosim(simulation="ivlng" sim_args=["{COSIM}"])
-
-* supply ramp, reset released at its end
-vdd   vdd  0    pwl(0 0 {RAMP:g} {vdd:g})
-vrst  rst_n 0   pwl(0 0 {RAMP:g} 0 {RAMP + 2e-9:g} {vdd:g})
-
-* clock rising at the tone's rising zero crossings
-vclk  clk  0    pulse(0 {vdd:g} {PERIOD - 1e-9:g} 2n 2n {PERIOD / 2 - 2e-9:g} {PERIOD:g})
-
-* 400 mVpp differential tone at 1.2 V
-vsp   sp   0    sin(1.2 0.1 5meg)
-vsn   sn   0    sin(1.2 -0.1 5meg)
-{decks.source_and_load()}
-* delay code 0, then 15
-vc3   k3   0    pwl(0 0 {code15})
-vc2   k2   0    pwl(0 0 {code15})
-vc1   k1   0    pwl(0 0 {code15})
-vc0   k0   0    pwl(0 0 {code15})
-
-xch   inp inn outp outn k3 k2 k1 k0 clk rst_n cal_done vdd vss ttd_channel
-
-.control
-set num_threads=1
-set filetype=ascii
-save v(sp) v(sn) v(outp) v(outn) v(cal_done) v(rst_n) i(vdd) v(xch.xcore.b5) v(xch.xcore.b4) v(xch.xcore.b3) v(xch.xcore.b2) v(xch.xcore.b1) v(xch.xcore.b0)
-tran 2n {STOP:g} 0 2n
-write transient.raw
-.endc
-.end
-"""
-
-
-def crossing(time, signal, level, after=0.0):
-    above = (signal > level) & (time > after)
-    index = np.flatnonzero(above)
-    if index.size == 0 or index[0] == 0:
-        return None
-    k = index[0]
-    return float(np.interp(level, [signal[k - 1], signal[k]], [time[k - 1], time[k]]))
-
-
 def transient_figures(plot, vdd):
-    time_axis = readers.vector(plot, "time")
-    source = readers.vector(plot, "v(sp)") - readers.vector(plot, "v(sn)")
-    output = readers.vector(plot, "v(outp)") - readers.vector(plot, "v(outn)")
-    released = crossing(time_axis, readers.vector(plot, "v(rst_n)"), vdd / 2)
-    done = crossing(time_axis, readers.vector(plot, "v(cal_done)"), vdd / 2, after=RAMP)
-    if released is None or done is None:
-        fail("calibration did not finish (cal_done never rose)")
+    released, done = transient.calibration_times(plot, vdd)
     if done > CODE0_WINDOW[0] - 0.4e-6:
         fail(f"calibration finished at {done * 1e6:.2f} us, too late for the code-0 window")
-    code = 0
-    for name in ("b5", "b4", "b3", "b2", "b1", "b0"):
-        level = readers.vector(plot, f"v(xch.xcore.{name})")[-1]
-        if 0.2 * vdd < level < 0.8 * vdd:
-            fail(f"bias bit {name} sits at {level:.2f} V")
-        code = 2 * code + int(level > vdd / 2)
-    delay0 = readers.sine_delay(time_axis, source, output, metrics.F0, *CODE0_WINDOW)
-    delay15 = readers.sine_delay(time_axis, source, output, metrics.F0, *CODE15_WINDOW)
+    delay0 = transient.window_delay(plot, *CODE0_WINDOW)
+    delay15 = transient.window_delay(plot, *CODE15_WINDOW)
+    time_axis = readers.vector(plot, "time")
     window = (time_axis >= CODE0_WINDOW[0]) & (time_axis <= CODE0_WINDOW[1])
     supply = -readers.vector(plot, "i(vdd)")
     power = vdd * np.trapezoid(supply[window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
-    return {"cal_time_us": 1e6 * (done - released), "calibrated_code": code,
+    return {"cal_time_us": 1e6 * (done - released), "calibrated_code": transient.bias_code_at(plot, vdd),
             "tran_relative": (delay15 - delay0) % PERIOD, "power_mw": 1e3 * power}
 
 
@@ -118,7 +59,7 @@ def main():
     started = time.time()
 
     deck = work / "transient.sp"
-    deck.write_text(transient_deck(header, netlist, vdd))
+    deck.write_text(transient.deck(header, netlist, ROOT, COSIM, vdd, [(CODE15_AT, 15)], STOP))
     bench.run_ngspice(deck, work, 3000)
     tran = transient_figures(readers.read_raw(work / "transient.raw")[0], vdd)
 

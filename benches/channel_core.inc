@@ -3,7 +3,6 @@
 * ----------------------------------------------------------------------
 * The including deck defines bias_code and delay_code and the tone sources
 * vsp and vsn. The delay-code sources can be altered in a control block.
-.include $ROOT/cells/ttd_stage8.spice
 .include $ROOT/cells/ttd_stage4.spice
 .include $ROOT/cells/ttd_stage2.spice
 .include $ROOT/cells/ttd_stage1.spice

@@ -69,11 +69,11 @@ def test_breakdown_by_block():
     breakdown = calibration.noise_breakdown(plot({
         "xcore.xs8.xap1.xm1a": 3e-6, "xcore.xs8.xap2.xm1a": 4e-6,
         "xcore.xs8.xsip.xpa": 1e-6, "xcore.xb1.xi1": 2e-6, "xcore.xsf.xf1": 6e-6}))
-    assert breakdown["s8_sections"] == pytest.approx(5.0)
-    assert breakdown["switches"] == pytest.approx(1.0)
+    assert breakdown["s8"] == pytest.approx(math.sqrt(25 + 1))
     assert breakdown["b1"] == pytest.approx(2.0)
     assert breakdown["followers"] == pytest.approx(6.0)
     assert breakdown["total"] == pytest.approx(math.sqrt(25 + 1 + 4 + 36))
+    assert breakdown["s4"] == 0
 
 
 def test_breakdown_resistor_names():
@@ -81,7 +81,7 @@ def test_breakdown_resistor_names():
     result["names"].append("v(onoise_total_r.xcore.xs4.xap1.xr1.rbody)")
     result["v(onoise_total_r.xcore.xs4.xap1.xr1.rbody)"] = [4e-6]
     result["v(onoise_total)"] = [5e-6]
-    assert calibration.noise_breakdown(result)["s4_sections"] == pytest.approx(5.0)
+    assert calibration.noise_breakdown(result)["s4"] == pytest.approx(5.0)
 
 
 def test_breakdown_missing_share_fails():

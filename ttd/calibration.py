@@ -10,12 +10,13 @@ from ttd import readers
 CODES_FILE = Path(__file__).resolve().parents[1] / "benches" / "calibrated_codes.txt"
 
 # block of each noise source, from its instance path in the channel core
+# block of each noise source, from its instance path in the channel core; a
+# stage's sections and switches count together, because the drawn stage is flat
 BLOCKS = (
-    ("s8_sections", r"^xcore\.xs8\.xap\d+\."),
-    ("s4_sections", r"^xcore\.xs4\.xap\d+\."),
-    ("s2_sections", r"^xcore\.xs2\.xap\d+\."),
-    ("s1_sections", r"^xcore\.xs1\.xap\d+\."),
-    ("switches", r"^xcore\.xs[8421]\."),
+    ("s8", r"^xcore\.xs8\."),
+    ("s4", r"^xcore\.xs4\."),
+    ("s2", r"^xcore\.xs2\."),
+    ("s1", r"^xcore\.xs1\."),
     ("b0", r"^xcore\.xb0\."),
     ("b1", r"^xcore\.xb1\."),
     ("b2", r"^xcore\.xb2\."),

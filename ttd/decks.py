@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------
 from pathlib import Path
 
-STAGES = ("ttd_stage8", "ttd_stage4", "ttd_stage2", "ttd_stage1")
+# the 8-unit stage comes from the sign-off netlist, extracted from its layout
+STAGES = ("ttd_stage4", "ttd_stage2", "ttd_stage1")
 LOAD_SIDE = "w=31.6 l=31.6"
 
 
 def upper_levels(root):
-    """Include lines for the stages and the top, which the sign-off netlist leaves out."""
+    """Include lines for the undrawn stages and the top, which the sign-off netlist leaves out."""
     cells = Path(root) / "cells"
     names = list(STAGES) + ["ttd_channel"]
     return "\n".join(f".include {cells / (name + '.spice')}" for name in names)
