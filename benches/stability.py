@@ -16,7 +16,7 @@ BIAS_ENDS = (0, 63)
 # the original net and the forward side gets a new one; both become pins.
 LOOPS = {
     "section_cmfb": {
-        "cell": "ttd_ap", "gates": {"xp1a": "vpbf", "xp1b": "vpbf", "xpn": "vpbf"},
+        "cell": "ttd_ap", "gates": {"xk1a": "vpbf", "xk1b": "vpbf", "xk2a": "vpbf", "xk2b": "vpbf"},
         "pins": ["vpb", "vpbf"], "break": [("rp", "fp", 1)],
     },
     "buffer": {

@@ -4,51 +4,130 @@
 .subckt ttd_ap inp inn outp outn vcm vtune vdd vss
 
 * input transconductor
-xm1a  d1a   inp    s1a   vss  sky130_fd_pr__nfet_01v8   w=2.12 l=1   ad=0.61 as=0.61 pd=4.82 ps=4.82   $ gm1/G 1.02 against the load pair, unit gain at 5 MHz
-xm1b  d1b   inn    s1b   vss  sky130_fd_pr__nfet_01v8   w=2.12 l=1   ad=0.61 as=0.61 pd=4.82 ps=4.82   $ matched to xm1a
-xr1   s1a   s1b    vss        sky130_fd_pr__res_high_po w=0.69 l=8                                   $ about 4 kOhm, T near 0.3 so the tail current still tunes Gm
-xt1a  s1a   vtune  vss   vss  sky130_fd_pr__nfet_01v8   w=8    l=1   ad=2.32 as=2.32 pd=16.6 ps=16.6   $ four vtune units, 20 uA
-xt1b  s1b   vtune  vss   vss  sky130_fd_pr__nfet_01v8   w=8    l=1   ad=2.32 as=2.32 pd=16.6 ps=16.6   $ four vtune units, 20 uA
-xc1a  outn  vcasn  d1a   vss  sky130_fd_pr__nfet_01v8   w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode keeps go under 0.2% of Gm
-xc1b  outp  vcasn  d1b   vss  sky130_fd_pr__nfet_01v8   w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matched to xc1a
+xm1a     d1a    inp    s1a   vss  sky130_fd_pr__nfet_01v8  w=9.28  l=1.2  ad=2.691  as=2.691  pd=19.14 ps=19.14   $ 33/32 of the load pair in width, current and conductance, so gm1/G holds at every bias
+xm1b     d1b    inn    s1b   vss  sky130_fd_pr__nfet_01v8  w=9.28  l=1.2  ad=2.691  as=2.691  pd=19.14 ps=19.14   $ matched to xm1a
+xr1   s1a  s1b   vss        sky130_fd_pr__res_high_po w=0.69 l=9.5   $ 32/33 of xr2 (l=9.5 against 10)
+xt1a_0   s1a    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ four vtune units a side
+xt1a_1   s1a    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xt1a_2   s1a    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xt1a_3   s1a    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1a_0   s1a    vtune  q1a1  vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ eighth unit, eight units in series, the extra 1/32 of the input pair
+xe1a_1   q1a1   vtune  q1a2  vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1a_2   q1a2   vtune  q1a3  vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1a_3   q1a3   vtune  q1a4  vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1a_4   q1a4   vtune  q1a5  vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1a_5   q1a5   vtune  q1a6  vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1a_6   q1a6   vtune  q1a7  vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1a_7   q1a7   vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xt1b_0   s1b    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xt1b_1   s1b    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xt1b_2   s1b    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xt1b_3   s1b    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1b_0   s1b    vtune  q1b1  vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1b_1   q1b1   vtune  q1b2  vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1b_2   q1b2   vtune  q1b3  vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1b_3   q1b3   vtune  q1b4  vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1b_4   q1b4   vtune  q1b5  vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1b_5   q1b5   vtune  q1b6  vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1b_6   q1b6   vtune  q1b7  vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xe1b_7   q1b7   vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xc1a     outn   vcasn  d1a   vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ cascode, output conductance far below 0.2% of Gm
+xc1b     outp   vcasn  d1b   vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58 
 
 * load transconductor
-xm2a  d2a   outp   s2a   vss  sky130_fd_pr__nfet_01v8   w=2    l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sets G, gates on the outputs
-xm2b  d2b   outn   s2b   vss  sky130_fd_pr__nfet_01v8   w=2    l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matched to xm2a
-xr2   s2a   s2b    vss        sky130_fd_pr__res_high_po w=0.69 l=8                                   $ same degeneration as xr1, so gm1/G holds over code
-xt2a  s2a   vtune  vss   vss  sky130_fd_pr__nfet_01v8   w=8    l=1   ad=2.32 as=2.32 pd=16.6 ps=16.6   $ four vtune units, 20 uA
-xt2b  s2b   vtune  vss   vss  sky130_fd_pr__nfet_01v8   w=8    l=1   ad=2.32 as=2.32 pd=16.6 ps=16.6   $ four vtune units, 20 uA
-xc2a  outp  vcasn  d2a   vss  sky130_fd_pr__nfet_01v8   w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode
-xc2b  outn  vcasn  d2b   vss  sky130_fd_pr__nfet_01v8   w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode
+xm2a     d2a    outp   s2a   vss  sky130_fd_pr__nfet_01v8  w=9     l=1.2  ad=2.61   as=2.61   pd=18.58 ps=18.58   $ 10.8 um2 for flicker noise; W/L 7.5 keeps the tails saturated at code 63
+xm2b     d2b    outn   s2b   vss  sky130_fd_pr__nfet_01v8  w=9     l=1.2  ad=2.61   as=2.61   pd=18.58 ps=18.58   $ matched to xm2a
+xr2   s2a  s2b   vss        sky130_fd_pr__res_high_po w=0.69 l=10   $ 5.2 kOhm, T near 0.7 at the typical code, for linearity at the calibration swing
+xt2a_0   s2a    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ four vtune units a side
+xt2a_1   s2a    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xt2a_2   s2a    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xt2a_3   s2a    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xt2b_0   s2b    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xt2b_1   s2b    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xt2b_2   s2b    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xt2b_3   s2b    vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xc2a     outp   vcasn  d2a   vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ cascode
+xc2b     outn   vcasn  d2b   vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58 
 
-* cascoded pmos loads
-xp1a  pa    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8   w=38   l=0.5 ad=11.0 as=11.0 pd=76.6 ps=76.6   $ 42 uA, Vdsat 0.13 V, six times the diode xpd
-xp1b  pb    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8   w=38   l=0.5 ad=11.0 as=11.0 pd=76.6 ps=76.6   $ matched to xp1a
-xq1a  outp  vcasp  pa    vdd  sky130_fd_pr__pfet_01v8   w=38   l=0.5 ad=11.0 as=11.0 pd=76.6 ps=76.6   $ cascode, 0.45 V left for both at 1.7 V
-xq1b  outn  vcasp  pb    vdd  sky130_fd_pr__pfet_01v8   w=38   l=0.5 ad=11.0 as=11.0 pd=76.6 ps=76.6   $ cascode
+* cascoded loads and their bias
+xla_0    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58   $ 15 fingers a side, 7.5 units; L=3 for matching, Vdsat near 0.2 V at ss_1v7_85c code 63
+xla_1    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xla_2    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xla_3    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xla_4    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xla_5    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xla_6    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xla_7    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xla_8    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xla_9    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xla_10   pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xla_11   pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xla_12   pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xla_13   pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xla_14   pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xqa      outp   vcasp  pa    vdd  sky130_fd_pr__pfet_01v8  w=84    l=0.5  ad=24.36  as=24.36  pd=168.58 ps=168.58   $ wide, low Vdsat for the stack headroom
+xlb_0    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58   $ matched to the a side
+xlb_1    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xlb_2    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xlb_3    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xlb_4    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xlb_5    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xlb_6    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xlb_7    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xlb_8    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xlb_9    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xlb_10   pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xlb_11   pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xlb_12   pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xlb_13   pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xlb_14   pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xqb      outn   vcasp  pb    vdd  sky130_fd_pr__pfet_01v8  w=84    l=0.5  ad=24.36  as=24.36  pd=168.58 ps=168.58   $ matched to xqa
+xld_0    pd     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58   $ diode, two load fingers on one vtune unit
+xld_1    pd     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=2.61   pd=18.58 ps=18.58
+xqd      vpl    vcasp  pd    vdd  sky130_fd_pr__pfet_01v8  w=11.2  l=0.5  ad=3.248  as=3.248  pd=22.98 ps=22.98   $ cascode in the diode leg, so the diode sees the loads' Vds
+xml      vpl    vcm    nl    vss  sky130_fd_pr__nfet_01v8  w=2.25  l=1.2  ad=0.652  as=0.652  pd=5.08  ps=5.08   $ quarter-density copy of a load pair device on vcm, holds xtl's Vds near the tails'
+xtl      nl     vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ one vtune unit feeds the load mirror
+xpp      vcasp  vcasp  vdd   vdd  sky130_fd_pr__pfet_01v8  w=3.8   l=4    ad=1.102  as=1.102  pd=8.18  ps=8.18    $ vcasp splits the 0.35 V above VCM between load and cascode at ss_1v7_0c and ss_1v7_85c
+xnp      vcasp  vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=1     l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ half unit
+
+* common-mode trim
+xk1a     d1a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=24    l=1.5  ad=6.96   as=6.96   pd=48.58 ps=48.58   $ trim, near a third of a unit at balance; wide for a high vpb
+xk1b     d1b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=24    l=1.5  ad=6.96   as=6.96   pd=48.58 ps=48.58
+xk2a     d2a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=24    l=1.5  ad=6.96   as=6.96   pd=48.58 ps=48.58
+xk2b     d2b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=24    l=1.5  ad=6.96   as=6.96   pd=48.58 ps=48.58
+xpd      vpb    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=15    l=1.5  ad=4.35   as=4.35   pd=30.58 ps=30.58   $ trim diode, 15/24 of a trim, centres the common mode
+xs1      vdd    outp   cms1  vss  sky130_fd_pr__nfet_01v8  w=1     l=6    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ long, so cms sits low enough for xs2 at ss_1v7_0c
+xs2      vpb    vcm    cms1  vss  sky130_fd_pr__nfet_01v8  w=1     l=6    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ reference side
+xs3      vdd    outn   cms2  vss  sky130_fd_pr__nfet_01v8  w=1     l=6    ad=0.29   as=0.29   pd=2.58  ps=2.58 
+xs4      vpb    vcm    cms2  vss  sky130_fd_pr__nfet_01v8  w=1     l=6    ad=0.29   as=0.29   pd=2.58  ps=2.58 
+xts1_0   cms1   vtune  ts1_1 vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ quarter unit, four units in series
+xts1_1   ts1_1  vtune  ts1_2 vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xts1_2   ts1_2  vtune  ts1_3 vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xts1_3   ts1_3  vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xts2_0   cms2   vtune  ts2_1 vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xts2_1   ts2_1  vtune  ts2_2 vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xts2_2   ts2_2  vtune  ts2_3 vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xts2_3   ts2_3  vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xcma  outp  vpb    sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ common mode through capacitors to the trims, phase margin at low codes
+xcmb  outn  vpb    sky130_fd_pr__cap_mim_m3_1 w=5 l=5 
 
 * feedforward followers and capacitors
-xf1a  vdd   inn    fa    vss  sky130_fd_pr__nfet_01v8   w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of the opposite input, gain a 0.85
-xf1b  vdd   inp    fb    vss  sky130_fd_pr__nfet_01v8   w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to xf1a
-xtfa  fa    vtune  vss   vss  sky130_fd_pr__nfet_01v8   w=8    l=1   ad=2.32 as=2.32 pd=16.6 ps=16.6   $ 20 uA, output resistance tracks 1/G
-xtfb  fb    vtune  vss   vss  sky130_fd_pr__nfet_01v8   w=8    l=1   ad=2.32 as=2.32 pd=16.6 ps=16.6   $ 20 uA
-xcfa  outp  fa     sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5                                           $ Cf 0.62 pF, 12.5 ns at the typical code
-xcfb  outn  fb     sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5                                           $ matched to xcfa
+xf1a     vdd    inn    fa    vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of the opposite input, gain a near 0.83
+xf1b     vdd    inp    fb    vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58 
+xtfa_0   fa     vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ four vtune units, about 20 uA at the typical code
+xtfa_1   fa     vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xtfa_2   fa     vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xtfa_3   fa     vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xtfb_0   fb     vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xtfb_1   fb     vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xtfb_2   fb     vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xtfb_3   fb     vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xcfa  outp  fa     sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4   $ Cf 0.83 pF, 12.5 ns near code 20 at typical
+xcfb  outn  fb     sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
 
-* common-mode feedback
-xs1   vdd   outp   cms1  vss  sky130_fd_pr__nfet_01v8   w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long, low gm keeps the loop well below the vpb pole
-xs2   vpb   vcm    cms1  vss  sky130_fd_pr__nfet_01v8   w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ reference side
-xs3   vdd   outn   cms2  vss  sky130_fd_pr__nfet_01v8   w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sense at gates, no resistor on the outputs
-xs4   vpb   vcm    cms2  vss  sky130_fd_pr__nfet_01v8   w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ reference side
-xts1  cms1  vtune  vss   vss  sky130_fd_pr__nfet_01v8   w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half unit, 2.2 uA
-xts2  cms2  vtune  vss   vss  sky130_fd_pr__nfet_01v8   w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half unit, 2.2 uA
-xtf   vpb   vtune  vss   vss  sky130_fd_pr__nfet_01v8   w=2    l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fixed share of the load current
-xpd   vpb   vpb    vdd   vdd  sky130_fd_pr__pfet_01v8   w=5    l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ load mirror diode
+* nmos cascode bias
+xpn      vcasn  vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=4     l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ cascode bias leg
+xn1      vcasn  vcasn  n1    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ replica of the cascodes
+xn2      n1     n1     vss   vss  sky130_fd_pr__nfet_01v8  w=1     l=5    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ long diode, drains of the pairs near 0.7 V
 
-* cascode bias
-xpn   vcasn vpb    vdd   vdd  sky130_fd_pr__pfet_01v8   w=3.75 l=0.5 ad=1.09 as=1.09 pd=8.08 ps=8.08   $ about 5 uA into the stack
-xn1   vcasn vcasn  n1    vss  sky130_fd_pr__nfet_01v8   w=2    l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58   $ two Vgs, 1.58 V at typical
-xn2   n1    n1     vss   vss  sky130_fd_pr__nfet_01v8   w=2    l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lower diode
-xpp   vcasp vcasp  vdd   vdd  sky130_fd_pr__pfet_01v8   w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ weak diode, vcasp 0.33 V keeps xp1a saturated
-xnp   vcasp vtune  vss   vss  sky130_fd_pr__nfet_01v8   w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half unit
 .ends ttd_ap
