@@ -10,7 +10,7 @@ CORNER  ?= tt
 RTL     := rtl/ttd_cal.sv rtl/ttd_cal_cosim.sv
 VVP     := build/ttd_cal_cosim.vvp
 
-.PHONY: all setup build test channel signoff check calibrated-codes wire-estimates reverse-order layout layout-picture clean
+.PHONY: all setup build test channel signoff check calibrated-codes wire-estimates crossings calibration-mismatch reverse-order layout layout-picture clean
 
 all: build
 
@@ -71,3 +71,10 @@ clean:
 wire-estimates: layout
 	$(SIGNOFF) extract signoff/ttd_stage8.toml ttd_stage8
 	$(PYTHON) scripts/wire_estimates.py
+
+# design runs outside CI: block benches at the crossings, calibration with mismatch
+crossings: build layout
+	$(SIGNOFF) run design/crossings.toml --only spec | tee build/crossings.log
+
+calibration-mismatch: build layout
+	$(SIGNOFF) run design/calibration.toml --only spec | tee build/calibration_mismatch.log

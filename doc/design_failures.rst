@@ -66,3 +66,36 @@ so every operating point of the channel falls back to gmin stepping (about
 6 s of the 36 s of a channel operating point; 30 s go to expanding the kit's
 device subcircuits). The code sweep therefore no longer runs an explicit
 operating point before each ac analysis, which halved its time.
+
+7 Extracted stage slower than its schematic
+===========================================
+
+The first drawn 8-unit stage needed bias code 63 to reach 100 ns at tt,
+where the schematic needed code 25, and its gain match was 4.3 dB (stage8
+bench at tt). A section of the extracted stage measured 13.99 ns at code 32
+against 11.88 ns in the schematic. Removing every wiring capacitor from the
+extraction left 12.79 ns, so the wiring gave about 1.2 ns and the devices
+about 0.9 ns. The device part came from the drawing: pairs drawn as fingers
+of 1.06 um and 1.0 um fall in other bins of the kit's models than the
+schematic's single 2.12 um and 2 um devices, and the capacitor units of
+8.75 x 17.5 um add perimeter capacitance. Junction areas were not the
+cause (setting them to the schematic's values moved the delay by 0.01 ns).
+The schematic is now written with the fingers as drawn, and the undrawn
+stages carry wire loads generated from the extraction of the drawn stage
+(``make wire-estimates``).
+
+8 Integrated noise plot with one spectrum point
+===============================================
+
+A noise analysis with a summary interval keeps each device's integrated
+contribution in its second plot, which the noise bench needs for its
+breakdown by block, but its spectrum plot then holds a single frequency.
+The bench therefore runs the analysis twice in one session, once for the
+spectrum and once for the contributions.
+
+9 Nested includes and the project path
+======================================
+
+The thd, noise and mismatch decks share the channel core through an include
+file, whose own includes name the project as $ROOT. ngspice reads such a
+name from the environment, so the command benches set ROOT for each run.
