@@ -3,91 +3,116 @@
 * ----------------------------------------------------------------------
 .subckt ttd_bias iref vbias vcm vdd vss
 
-* core nfets, K = 4
+* core nfets, K = 8
+* The K side runs at half the diode's length to keep ncore light for start-up.
 xn1_0    ncore  ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ diode, long for matching
 xn1_1    ncore  ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2_0    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ K x diode
-xn2_1    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2_2    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2_3    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2_4    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2_5    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2_6    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2_7    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_0    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ K x diode
+xn2_1    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_2    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_3    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_4    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_5    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_6    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_7    pcore  ncore  rtop   vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * core resistor
-xr0      rtop   r1     vss  sky130_fd_pr__res_high_po w=1.41 l=39.7
-xr1      r1     r2     vss  sky130_fd_pr__res_high_po w=1.41 l=39.7
-xr2      r2     r3     vss  sky130_fd_pr__res_high_po w=1.41 l=39.7
-xr3      r3     vss    vss  sky130_fd_pr__res_high_po w=1.41 l=39.7
+xr0      rtop   r1     vss  sky130_fd_pr__res_high_po w=1.41 l=51.4
+xr1      r1     r2     vss  sky130_fd_pr__res_high_po w=1.41 l=51.4
+xr2      r2     r3     vss  sky130_fd_pr__res_high_po w=1.41 l=51.4
+xr3      r3     vss    vss  sky130_fd_pr__res_high_po w=1.41 l=51.4
 
 * core pmos mirror
-xp1_0    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1_1    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1_2    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1_3    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1_4    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1_5    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1_6    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1_7    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1_8    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2_0    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2_1    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2_2    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2_3    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2_4    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2_5    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2_6    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2_7    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2_8    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Long and at low gm/Id, because their ratio error is the largest term of the
+* dac current sigma. The vbias and vcm legs hang on pleg, to leave them headroom.
+xp1_0    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1_1    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1_2    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1_3    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1_4    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1_5    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1_6    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1_7    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1_8    ncore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2_0    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2_1    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2_2    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2_3    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2_4    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2_5    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2_6    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2_7    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2_8    pcore  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up
-xs1      pcore  kick   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ pulls iref down from the dead state
+xs1      pcore  kick   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ pulls pcore down from the dead state
 xs2      kick   ncore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58           $ weak pull-up, off once ncore is up
 xs3      kick   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ holds kick low in operation
 
 * dac reference, buffered from the core loop
-xn3_0    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ copy of the core diode
-xn3_1    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3_0    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3_1    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3_2    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3_3    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3_4    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3_5    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3_6    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3_7    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3_8    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_0    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half length, 10 uA each
+xn3_1    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_2    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_3    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3_0    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58             $ same unit as the dac
+xp3_1    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3_2    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3_3    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3_4    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3_5    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3_6    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3_7    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3_8    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3_9    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3_10   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3_11   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3_12   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3_13   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3_14   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3_15   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* leg reference
+xn4_0    pleg   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ copies of the core diode unit
+xn4_1    pleg   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4_0    pleg   pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4_1    pleg   pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4_2    pleg   pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4_3    pleg   pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4_4    pleg   pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4_5    pleg   pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4_6    pleg   pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4_7    pleg   pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4_8    pleg   pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbias leg
-xpb_0    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_1    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_2    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_3    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_4    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_5    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_6    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_7    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_8    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_9    vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_10   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_11   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_12   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_13   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_14   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_15   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_16   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_17   vbias  pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_0    vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_1    vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_2    vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_3    vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_4    vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_5    vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_6    vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_7    vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_8    vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_9    vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_10   vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_11   vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_12   vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_13   vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_14   vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_15   vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_16   vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_17   vbias  pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb_0    vbias  vbias  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ unit diode, 5 uA
 xnb_1    vbias  vbias  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ unit diode, 5 uA
 
 * vcm leg
-xpc_0    vcm    pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc_1    vcm    pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc_2    vcm    pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc_3    vcm    pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc_4    vcm    pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc_5    vcm    pcore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_0    vcm    pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_1    vcm    pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_2    vcm    pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_3    vcm    pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_4    vcm    pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_5    vcm    pleg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrc0     vcm    ctop   vss  sky130_fd_pr__res_high_po w=0.69 l=55
 xnct_0   ctop   ctop   cmid   vss  sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ strong inversion, rises when hot
 xnct_1   ctop   ctop   cmid   vss  sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -120,6 +145,7 @@ xcc      vcm    vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 cw_pcore pcore  vss    5f   $ wire estimate
 cw_iref  iref   vss    20f  $ wire estimate
+cw_pleg  pleg   vss    5f   $ wire estimate
 cw_vbias vbias  vss    20f  $ wire estimate
 cw_vcm   vcm    vss    20f  $ wire estimate
 .ends ttd_bias
