@@ -7,8 +7,9 @@
 .param unit = {g < 0.75 ? 4    : 1}
 .param win  = {g < 0.75 ? 1    : 4}
 .param wfb  = {g < 0.75 ? 8    : 4}
-.param lrin = {g < 0.75 ? 1.146 : 42.03}
-.param lrfb = {g < 0.75 ? 3.82 : 42.03}
+.param wr   = {g < 0.75 ? 5.73 : 0.69}
+.param lrin = {g < 0.75 ? 8.12 : 20.46}
+.param lrfb = {g < 0.75 ? 19.24 : 20.46}
 .param wcas = {g < 0.75 ? 16   : 4}
 .param nld  = {g < 0.75 ? 15   : 4}
 .param ncm  = {g < 0.75 ? 2    : 1}
@@ -30,18 +31,23 @@ xsw7 inn swap  ga vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xsw8 inn swapb ga vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
+* Each pair has one tail under two half resistors, so tail noise stays common mode.
+* The B0 halves are 5.73 um wide, because the contact resistance of 0.69 um halves
+* alone exceeds half of its degeneration.
 xi1  dn  ga    si1 vss sky130_fd_pr__nfet_01v8 w={win} l=0.5 ad={0.29*win} as={0.29*win} pd={2*(win+0.29)} ps={2*(win+0.29)}
 xi2  dp  gb    si2 vss sky130_fd_pr__nfet_01v8 w={win} l=0.5 ad={0.29*win} as={0.29*win} pd={2*(win+0.29)} ps={2*(win+0.29)}
-xri  si1 si2   vss     sky130_fd_pr__res_high_po w=0.69 l={lrin}
-xti1 si1 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={unit} mult={unit} ad=0.58 as=0.58 pd=4.58 ps=4.58
-xti2 si2 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={unit} mult={unit} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xri1 si1 ti    vss     sky130_fd_pr__res_high_po w={wr} l={lrin}
+xri2 si2 ti    vss     sky130_fd_pr__res_high_po w={wr} l={lrin}
+xti1 ti  vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={unit} mult={unit} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xti2 ti  vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={unit} mult={unit} ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feedback pair
 xf1  dn  outn  sf1 vss sky130_fd_pr__nfet_01v8 w={wfb} l=0.5 ad={0.29*wfb} as={0.29*wfb} pd={2*(wfb+0.29)} ps={2*(wfb+0.29)}
 xf2  dp  outp  sf2 vss sky130_fd_pr__nfet_01v8 w={wfb} l=0.5 ad={0.29*wfb} as={0.29*wfb} pd={2*(wfb+0.29)} ps={2*(wfb+0.29)}
-xrf  sf1 sf2   vss     sky130_fd_pr__res_high_po w=0.69 l={lrfb}
-xtf1 sf1 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={unit} mult={unit} ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtf2 sf2 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={unit} mult={unit} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrf1 sf1 tf    vss     sky130_fd_pr__res_high_po w={wr} l={lrfb}
+xrf2 sf2 tf    vss     sky130_fd_pr__res_high_po w={wr} l={lrfb}
+xtf1 tf  vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={unit} mult={unit} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtf2 tf  vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={unit} mult={unit} ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output branches
 xc1  outn vcasn dn  vss sky130_fd_pr__nfet_01v8 w={wcas} l=0.5 ad={0.29*wcas} as={0.29*wcas} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)}
