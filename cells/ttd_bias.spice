@@ -50,7 +50,7 @@ xs2      kick   ncore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as
 xs3      kick   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ holds kick low in operation
 
 * dac reference, buffered from the core loop
-xn3_0    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half length, 10 uA each
+xn3_0    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half length, 5 uA each
 xn3_1    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3_2    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3_3    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
