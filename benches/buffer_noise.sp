@@ -31,8 +31,9 @@ setplot previous
 let power = integ(onoise_spectrum*onoise_spectrum)
 let out_uv = sqrt(power[length(power) - 1])*1e6
 set nout = "$&out_uv"
-let mid = onoise_spectrum[floor(length(onoise_spectrum)/2)]*1e9/$g5
-set nmid = "$&mid"
+* Point 28 of 40 a decade from 1 MHz is 5.01 MHz.
+let at5 = onoise_spectrum[28]*1e9/$g5
+set n5 = "$&at5"
 
 * HD3 at 100 mVpp differential, over exactly four periods
 * Tight tolerances and a 0.1 ns step: the default ones read HD3 about 2 dB low.
@@ -51,7 +52,7 @@ if ($g5 gt 0.9) and ($nout gt 0)
   echo "buffer_gain = $g5"
   echo "buffer_noise_out_uvrms = $nout"
   echo "buffer_noise_in_uvrms = $&in_uv"
-  echo "buffer_noise_5mhz_nv_rthz = $nmid"
+  echo "buffer_noise_5mhz_nv_rthz = $n5"
   echo "buffer_hd3_dbc = $&hd3"
 end
 .endc
