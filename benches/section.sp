@@ -78,7 +78,7 @@ foreach code $low $high
   op
   let common_mode = 1e3*((v(op) + v(on))/2 - v(vcm))
   let offset = 1e3*(v(op) - v(on))
-  let diode = 1e6*(@m.xdac.xnd_0.{$nfet}[id] + @m.xdac.xnd_1.{$nfet}[id] + @m.xdac.xnd_2.{$nfet}[id] + @m.xdac.xnd_3.{$nfet}[id])
+  let diode = 1e6*(@m.xdac.xnd_0_0.{$nfet}[id] + @m.xdac.xnd_1_0.{$nfet}[id] + @m.xdac.xnd_2_0.{$nfet}[id] + @m.xdac.xnd_3_0.{$nfet}[id] + @m.xdac.xnd_4_0.{$nfet}[id] + @m.xdac.xnd_5_0.{$nfet}[id])
   let current = -1e6*i(vdut)
   let reference = v(vcm)
   echo "section_vcm_v$tag = $&reference"
