@@ -37,58 +37,73 @@ SD_GAP     = 0.50     # diffusion to the next strip's gate column
 GATE_LOW   = 0.40     # gate column to diffusion, lower row
 GATE_HIGH  = 0.70     # upper row, so its met3 stubs keep 0.3 um apart
 STUB_HIGH  = 0.70     # least stub pitch in the upper row
-CAP_PITCH  = 10.6     # Cf unit pitch, leaves 1.34 um from capm to the next plate
 CAP_BUS    = 2.2      # capm edge to the first Cf bus
 
 # ---------------------------------------------------------------- sizes
 # One strip is one diffusion with a gate bar: (name, type, finger w, l,
 # column nets, gate net). A device drawn in several strips or fingers is
-# merged by LVS, so the totals must equal the schematic's w.
-AP_LOWER = [
-    ("xm1",  "n", 1.06, 1.0,  ["s1a", "d1a"], "inp"),
-    ("xm1",  "n", 1.06, 1.0,  ["d1b", "s1b"], "inn"),
-    ("xm1",  "n", 1.06, 1.0,  ["s1b", "d1b"], "inn"),
-    ("xm1",  "n", 1.06, 1.0,  ["d1a", "s1a"], "inp"),
+# listed finger by finger in the schematic. Series nodes inside a strip
+# (LOCAL) get no contact and no track.
+LOAD_DRAINS = ["pb", "pa", "pb", "pa", "pb", "pa", "pb"]
+LOAD_COLUMNS = ["pa"] + [net for drain in LOAD_DRAINS + ["pd"] + [
+    {"pa": "pb", "pb": "pa"}[drain] for drain in LOAD_DRAINS[::-1]] for net in ("vdd", drain)] + ["vdd", "pb"]
+TRIM_DRAINS = ["d1a", "d1b", "d2a", "d2b"]
+TRIM_COLUMNS = ["vdd"] + [net for drain in TRIM_DRAINS + TRIM_DRAINS[::-1] for net in (drain, "vdd")]
+SERIES_1 = ["s1a"] + [f"q1a{index}" for index in range(1, 8)] + ["vss"] + \
+           [f"q1b{index}" for index in range(7, 0, -1)] + ["s1b"]
+SERIES_S = ["cms1", "ts1_1", "ts1_2", "ts1_3", "vss", "ts2_3", "ts2_2", "ts2_1", "cms2"]
+LOCAL    = set(SERIES_1[1:8] + SERIES_1[9:16] + SERIES_S[1:4] + SERIES_S[5:8])
+
+AP_LOWER_IN = [
+    ("xm1",  "n", 2.32, 1.2,  ["s1a", "d1a", "s1a"], "inp"),
+    ("xm1",  "n", 2.32, 1.2,  ["s1b", "d1b", "s1b"], "inn"),
+    ("xm1",  "n", 2.32, 1.2,  ["s1b", "d1b", "s1b"], "inn"),
+    ("xm1",  "n", 2.32, 1.2,  ["s1a", "d1a", "s1a"], "inp"),
     ("xf1",  "n", 2.0,  0.15, ["fa", "vdd"], "inn"),
     ("xf1",  "n", 2.0,  0.15, ["vdd", "fb"], "inp"),
     ("xf1",  "n", 2.0,  0.15, ["fb", "vdd"], "inp"),
     ("xf1",  "n", 2.0,  0.15, ["vdd", "fa"], "inn"),
+]
+AP_LOWER_OUT = [
     ("xt",   "n", 2.0,  1.0,  ["vss", "s1a", "vss", "s1b", "vss", "s1b", "vss", "s1a", "vss",
-                               "s2a", "vss", "s2b", "vss", "s2b", "vss", "s2a", "vss",
-                               "fa", "vss", "fb", "vss", "fb", "vss", "fa", "vss"], "vtune"),
-    ("xm2",  "n", 1.0,  1.0,  ["s2a", "d2a"], "outp"),
-    ("xm2",  "n", 1.0,  1.0,  ["d2b", "s2b"], "outn"),
-    ("xm2",  "n", 1.0,  1.0,  ["s2b", "d2b"], "outn"),
-    ("xm2",  "n", 1.0,  1.0,  ["d2a", "s2a"], "outp"),
+                               "fa", "vss", "fb", "vss", "fb", "vss", "fa", "vss",
+                               "s2a", "vss", "s2b", "vss", "s2b", "vss", "s2a", "vss", "nl"], "vtune"),
+    ("xe1",  "n", 2.0,  1.0,  SERIES_1, "vtune"),
+    ("xts",  "n", 2.0,  1.0,  SERIES_S, "vtune"),
+    ("xnp",  "n", 1.0,  1.0,  ["vcasp", "vss"], "vtune"),
+    ("xml",  "n", 2.25, 1.2,  ["nl", "vpl"], "vcm"),
+    ("xn2",  "n", 1.0,  5.0,  ["vss", "n1"], "n1"),
+    ("xn1",  "n", 1.0,  0.5,  ["n1", "vcasn"], "vcasn"),
+    ("xs24", "n", 1.0,  6.0,  ["cms1", "vpb", "cms2"], "vcm"),
+    ("xs1",  "n", 1.0,  6.0,  ["vdd", "cms1"], "outp"),
+    ("xs3",  "n", 1.0,  6.0,  ["cms2", "vdd"], "outn"),
+    ("xm2",  "n", 2.25, 1.2,  ["s2a", "d2a", "s2a"], "outp"),
+    ("xm2",  "n", 2.25, 1.2,  ["s2b", "d2b", "s2b"], "outn"),
+    ("xm2",  "n", 2.25, 1.2,  ["s2b", "d2b", "s2b"], "outn"),
+    ("xm2",  "n", 2.25, 1.2,  ["s2a", "d2a", "s2a"], "outp"),
     ("xc",   "n", 4.0,  0.5,  ["d1a", "outn", "d2b"], "vcasn"),
     ("xc",   "n", 4.0,  0.5,  ["d2a", "outp", "d1b"], "vcasn"),
 ]
 AP_UPPER_P = [
-    ("xp1",  "p", 4.75, 0.5,  ["vdd", "pa", "vdd", "pa", "vdd"], "vpb"),
-    ("xp1",  "p", 4.75, 0.5,  ["vdd", "pb", "vdd", "pb", "vdd"], "vpb"),
-    ("xq1",  "p", 4.75, 0.5,  ["pa", "outp", "pa", "outp", "pa"], "vcasp"),
-    ("xq1",  "p", 4.75, 0.5,  ["pb", "outn", "pb", "outn", "pb"], "vcasp"),
-    ("xq1",  "p", 4.75, 0.5,  ["pb", "outn", "pb", "outn", "pb"], "vcasp"),
-    ("xq1",  "p", 4.75, 0.5,  ["pa", "outp", "pa", "outp", "pa"], "vcasp"),
-    ("xp1",  "p", 4.75, 0.5,  ["vdd", "pb", "vdd", "pb", "vdd"], "vpb"),
-    ("xp1",  "p", 4.75, 0.5,  ["vdd", "pa", "vdd", "pa", "vdd"], "vpb"),
-    ("xpd",  "p", 2.5,  0.5,  ["vpb", "vdd", "vpb"], "vpb"),
-    ("xpn",  "p", 3.75, 0.5,  ["vcasn", "vdd"], "vpb"),
-    ("xpp",  "p", 1.0,  4.0,  ["vcasp", "vdd"], "vcasp"),
+    ("xpn",  "p", 4.0,  2.0,  ["vcasn", "vdd"], "vpl"),
+    ("xpp",  "p", 3.8,  4.0,  ["vdd", "vcasp"], "vcasp"),
+    ("xpd",  "p", 7.5,  1.5,  ["vdd", "vpb", "vdd"], "vpb"),
+    ("xk",   "p", 6.0,  1.5,  TRIM_COLUMNS, "vpb"),
+    ("xqd",  "p", 5.6,  0.5,  ["pd", "vpl", "pd"], "vcasp"),
+    ("xl",   "p", 9.0,  3.0,  LOAD_COLUMNS, "vpl"),
+    ("xq",   "p", 8.4,  0.5,  ["pa", "outp", "pa", "outp", "pa", "outp"], "vcasp"),
+    ("xq",   "p", 8.4,  0.5,  ["pb", "outn", "pb", "outn", "pb", "outn"], "vcasp"),
+    ("xq",   "p", 8.4,  0.5,  ["outn", "pb", "outn", "pb", "outn", "pb"], "vcasp"),
+    ("xq",   "p", 8.4,  0.5,  ["outp", "pa", "outp", "pa", "outp", "pa"], "vcasp"),
 ]
-AP_UPPER_N = [
-    ("xs1",  "n", 1.0,  4.0,  ["vdd", "cms1"], "outp"),
-    ("xs24", "n", 1.0,  4.0,  ["cms1", "vpb", "cms2"], "vcm"),
-    ("xs3",  "n", 1.0,  4.0,  ["cms2", "vdd"], "outn"),
-    ("xts",  "n", 1.0,  1.0,  ["cms1", "vss", "cms2"], "vtune"),
-    ("xtf",  "n", 1.0,  1.0,  ["vss", "vpb", "vss", "vcasp"], "vtune"),
-    ("xn1",  "n", 2.0,  1.0,  ["n1", "vcasn"], "vcasn"),
-    ("xn2",  "n", 2.0,  1.0,  ["vss", "n1"], "n1"),
-]
-AP_RES  = [("s1a", "s1b"), ("s2a", "s2b")]      # res_high_po, w 0.69, l 8
-AP_CAPS = [("outp", "fa"), ("outn", "fb")]       # cap_mim_m3_1 top, bottom
-RES_W, RES_L = 0.69, 8.0
-CAP_W, CAP_L = 8.75, 17.5                        # two units make one 17.5 x 17.5
+AP_LOWER = AP_LOWER_IN + AP_LOWER_OUT
+AP_RES  = [("s1a", "s1b", 9.5), ("s2a", "s2b", 10.0)]   # res_high_po, w 0.69
+AP_CAPS = [("outp", "fa", 10.2, 20.4), ("outn", "fb", 10.2, 20.4), ("outn", "fb", 10.2, 20.4),
+           ("outp", "fa", 10.2, 20.4), ("outp", "vpb", 5.0, 5.0), ("outn", "vpb", 5.0, 5.0)]
+CAP_BUSES = ["outp", "fa", "vpb", "fb", "outn"]          # from the bottom
+RES_W = 0.69
+SLOTS   = ["vdd", "vpb", "", "outn", "fb", "fa", "outp"]   # risers right of the upper row
+CAP_GAP = 1.85                                           # capm to the next unit's capm
 
 SPDT_LOWER = [
     ("xna",  "n", 2.0,  0.15, ["com", "a"], "selb"),
@@ -205,8 +220,9 @@ class Sheet:
         terminals = []
         for index, net in enumerate(columns):
             column_x = left + 0.145 + index * pitch
-            self.contact_column(column_x, diff_low + 0.06, diff_high - 0.06, edge)
-            terminals.append((net, column_x))
+            if net not in LOCAL:
+                self.contact_column(column_x, diff_low + 0.06, diff_high - 0.06, edge)
+                terminals.append((net, column_x))
         far = diff_high + 0.13 if side > 0 else diff_low - 0.13
         for index in range(fingers):
             gate_x = left + 0.29 + index * pitch
@@ -221,13 +237,13 @@ class Sheet:
         terminals.append((gate, gate_x))
         return left + width, terminals, (left, diff_low, left + width, diff_high)
 
-    def resistor(self, x, y):
+    def resistor(self, x, y, length):
         """A horizontal res_high_po from x, centred on y; returns its two terminal x."""
         head = 2.08
-        total = head * 2 + RES_L
+        total = head * 2 + length
         low, high = y - RES_W / 2, y + RES_W / 2
         self.box(POLY, x, low, x + total, high)
-        self.box(POLYRES, x + head, low, x + head + RES_L, high)
+        self.box(POLYRES, x + head, low, x + head + length, high)
         self.box(NPC, x - 0.1, low - 0.1, x + total + 0.1, high + 0.1)
         ends = []
         for start in (x + 0.08, x + total - 0.08 - 2.0):
@@ -246,15 +262,15 @@ class Sheet:
         self.box(RPM, x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
         self.box(PSDM, x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
 
-    def capacitor(self, x, y):
+    def capacitor(self, x, y, width, length):
         """A cap_mim_m3_1 unit with its capm corner at x, y: met3 bottom plate, via3 field, met4 top plate."""
-        self.box(CAPM, x, y, x + CAP_W, y + CAP_L)
-        self.box(MET3, x - 0.3, y - 0.3, x + CAP_W + 0.3, y + CAP_L + 0.3)
-        self.box(MET4, x + 0.2, y + 0.2, x + CAP_W - 0.2, y + CAP_L - 0.2)
-        columns = int((CAP_W - 0.9 - 0.2) / 0.8) + 1
-        rows = int((CAP_L - 0.9 - 0.2) / 0.8) + 1
-        first_x = x + CAP_W / 2 - (columns - 1) * 0.4
-        first_y = y + CAP_L / 2 - (rows - 1) * 0.4
+        self.box(CAPM, x, y, x + width, y + length)
+        self.box(MET3, x - 0.3, y - 0.3, x + width + 0.3, y + length + 0.3)
+        self.box(MET4, x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
+        columns = int((width - 0.9 - 0.2) / 0.8) + 1
+        rows = int((length - 0.9 - 0.2) / 0.8) + 1
+        first_x = x + width / 2 - (columns - 1) * 0.4
+        first_y = y + length / 2 - (rows - 1) * 0.4
         for column in range(columns):
             for row in range(rows):
                 self.square(VIA3, first_x + column * 0.8, first_y + row * 0.8, 0.2)
@@ -273,7 +289,7 @@ class Sheet:
 # ---------------------------------------------------------------- rows and channel
 LOWER_BAR  = 0.71                               # lower gate bars, above the vss tap at 0
 LOWER_W    = max(strip[2] for strip in AP_LOWER + SPDT_LOWER + INV_LOWER)
-UPPER_W    = max(strip[2] for strip in AP_UPPER_P + AP_UPPER_N + SPDT_UPPER + INV_UPPER)
+UPPER_W    = max(strip[2] for strip in AP_UPPER_P + SPDT_UPPER + INV_UPPER)
 LOWER_EDGE = LOWER_BAR + 0.48 + LOWER_W + 0.3   # met1 columns end here, stubs go on up
 BOUNDARY   = 2.4                                # jogs and the vss tie at a block's left end
 
@@ -319,6 +335,7 @@ class Block:
         self.upper_bar = self.upper_edge + 0.45 + UPPER_W + 0.48
         self.top_tap = self.upper_bar + 0.3
         self.ndiff, self.pdiff, self.nwell = [], [], []
+        self.alias = {}
         self.end = 0.0
 
     def down(self, net, x):
@@ -330,7 +347,7 @@ class Block:
 
     def up(self, net, x):
         """An upper-row stub: met1 column to met3 at the row edge, then down to the track."""
-        y = self.channel.tap(self.name, net, x)
+        y = self.channel.tap(self.name, self.alias.get(net, net), x)
         self.sheet.stack(x, self.upper_edge, 1, 3)
         self.sheet.wire(3, x, self.upper_edge, x, y, 0.34)
         self.sheet.via2(x, y)
@@ -358,13 +375,15 @@ class Block:
     def resistors(self, x, pairs):
         """Two res_high_po one above the other, offset so that every stub clears the other body."""
         y = LOWER_BAR + 0.48 + 0.5
-        for index, (left_net, right_net) in enumerate(pairs):
+        right = x
+        for index, (left_net, right_net, length) in enumerate(pairs):
             start = x + 1.2 * index
-            self.sheet.resistor(start, y + 2.0 * index)
-            for net, stub_x in ((left_net, start + 0.4 + 0.9 * index), (right_net, start + 10.5 + 1.2 * index)):
+            self.sheet.resistor(start, y + 2.0 * index, length)
+            for net, stub_x in ((left_net, start + 0.4 + 0.9 * index),
+                                (right_net, start + length + 2.5 + 1.2 * index)):
                 self.sheet.wire(1, stub_x, y + 2.0 * index, stub_x, LOWER_EDGE, 0.23)
                 self.down(net, stub_x)
-        right = x + 1.2 * (len(pairs) - 1) + 2 * 2.08 + RES_L
+            right = max(right, start + 2 * 2.08 + length)
         self.sheet.resistor_marks(x, y - RES_W / 2, right, y + 2.0 * (len(pairs) - 1) + RES_W / 2)
         self.end = max(self.end, right + 0.3 + 1.0)
         return right + 1.3
@@ -420,14 +439,14 @@ class Block:
 
 
 def cap_array(block, x, y, slot_x):
-    """Cf units in the order A B B A over four met2 buses, which reach down at slot_x."""
+    """The MIM units in a row over one met2 bus a net, each bus reaching down at slot_x."""
     sheet = block.sheet
-    bus_y = {net: y - CAP_BUS - index * PITCH for index, net in enumerate(["fb", "fa", "outn", "outp"])}
+    bus_y = {net: y - CAP_BUS - (len(CAP_BUSES) - 1 - index) * PITCH for index, net in enumerate(CAP_BUSES)}
     spans = {net: [slot_x[net], slot_x[net]] for net in bus_y}
-    for index, (top, bottom) in enumerate([AP_CAPS[0], AP_CAPS[1], AP_CAPS[1], AP_CAPS[0]]):
-        left = x + index * CAP_PITCH
-        sheet.capacitor(left, y)
-        bottom_x, top_x = left + 2.0, left + CAP_W - 2.0
+    left = x
+    for top, bottom, width, length in AP_CAPS:
+        sheet.capacitor(left, y, width, length)
+        bottom_x, top_x = left + 2.0, left + width - 2.0
         sheet.wire(3, bottom_x, y - 0.3, bottom_x, bus_y[bottom], 0.5)
         sheet.via2(bottom_x, bus_y[bottom])
         sheet.wire(4, top_x, y + 0.2, top_x, bus_y[top], 0.5)
@@ -435,31 +454,43 @@ def cap_array(block, x, y, slot_x):
         sheet.square(MET3, top_x, bus_y[top], 0.52)
         for net, stub_x in ((bottom, bottom_x), (top, top_x)):
             spans[net] = [min(spans[net][0], stub_x), max(spans[net][1], stub_x)]
+        left += width + CAP_GAP
     for net, (low, high) in spans.items():
         sheet.wire(2, low - 0.2, bus_y[net], high + 0.2, bus_y[net], TRACK)
         track_y = block.channel.tap(block.name, net, slot_x[net])
         sheet.via2(slot_x[net], bus_y[net])
         sheet.wire(3, slot_x[net], bus_y[net], slot_x[net], track_y, 0.34)
         sheet.via2(slot_x[net], track_y)
-    return x + 3 * CAP_PITCH + CAP_W
+        if net in UPPER_ALIAS:
+            sheet.via2(slot_x[net], block.channel.tap(block.name, UPPER_ALIAS[net], slot_x[net]))
+    return left - CAP_GAP
+
+
+def cap_span():
+    return sum(width for _, _, width, _ in AP_CAPS) + CAP_GAP * (len(AP_CAPS) - 1)
 
 
 def build_ap(layout, name, rows):
-    """One unit section in its own cell."""
+    """One unit section in its own cell.
+
+    The inputs sit at the left end, where the previous section's outputs
+    come in; every device on outp and outn sits at the right end, so that
+    the output tracks stay short.
+    """
     block = Block(layout, name, rows)
-    x = block.row(BOUNDARY, AP_LOWER, False, "vss")
-    block.resistors(x + 1.0, AP_RES)
+    block.alias = UPPER_ALIAS
+    x = block.row(BOUNDARY, AP_LOWER_IN, False, "vss")
+    x = block.resistors(x + 0.5, AP_RES)
+    lower_end = block.row(x, AP_LOWER_OUT, False, "vss")
 
     x = block.row(BOUNDARY, AP_UPPER_P, True, "vdd")
-    slot = [x + 0.6 + 0.8 * index for index in range(6)]
-    block.upper_tap(BOUNDARY - 0.2, x - 0.3, "n", "vdd", slot[0])
-    x = block.row(slot[5] + 1.2, AP_UPPER_N, True, "vss")
-    block.upper_tap(slot[5] + 1.0, x - 0.3, "p", "vss", slot[5])
+    slot = {net: x + 0.6 + 0.8 * index for index, net in enumerate(SLOTS) if net}
+    block.upper_tap(BOUNDARY - 0.2, x - 0.3, "n", "vdd", slot["vdd"])
 
-    cap_y = block.top_tap + 0.51 + 0.7 + 3 * PITCH + CAP_BUS
-    cap_x = slot[2] + 0.4 - (CAP_PITCH + CAP_W + (CAP_PITCH - CAP_W) / 2)
-    end = cap_array(block, cap_x, cap_y, dict(zip(["outp", "outn", "fa", "fb"], slot[1:5])))
-    block.end = max(block.end, end + 1.0)
+    cap_y = block.top_tap + 0.51 + 0.7 + (len(CAP_BUSES) - 1) * PITCH + CAP_BUS
+    cap_x = slot["vdd"] - 1.0 - cap_span()
+    cap_array(block, cap_x, cap_y, slot)
+    block.end = max(block.end, lower_end, max(slot.values()) + 1.0)
     block.finish()
     return block.sheet
 
@@ -491,12 +522,18 @@ def build_switches(layout, name, rows, entry):
     return block.sheet
 
 
-# Channel rows from the bottom. The reference wires run the whole stage, so
-# each has an empty row on both sides and only quiet rails as neighbours,
-# and the select lines sit at the far end of the stack. "" is an empty row.
+# Channel rows from the bottom. The section's inputs and outputs take the
+# rows next to the lower row, where most of their gates are; the upper
+# row's output drains meet on a track of their own at the top, and the Cf
+# slot joins both. An output row's neighbours are input rows, whose tracks
+# lie at the other end of the section. The reference wires run the whole
+# stage, so each has an empty row on both sides and only quiet rails as
+# neighbours. "" is an empty row.
+SIGNAL   = ["inp", "outp", "inn", "outn", ""]
 GLOBAL   = ["sel", "selb", "vdd", "", "rp", "", "vss", "", "rn", "", "vcm", "vtune"]
-AP_NETS  = ["inp", "vcasn", "inn", "d1a", "s1a", "d1b", "s1b", "n1", "fa", "cms1", "fb", "s2a",
-            "s2b", "d2a", "vcasp", "d2b", "outp", "vpb", "outn", "pa", "cms2", "pb"]
+AP_NETS  = ["vcasn", "n1", "s1a", "d1a", "s1b", "d1b", "nl", "s2a", "d2a", "s2b", "d2b", "cms1",
+            "vpl", "cms2", "pd", "vcasp", "pa", "pb", "vpb", "", "outn_up", "fb", "fa", "outp_up", ""]
+UPPER_ALIAS = {"outp": "outp_up", "outn": "outn_up"}
 PORTS    = ["inp", "inn", "outp", "outn", "sel", "vcm", "vtune", "vdd", "vss"]
 
 
@@ -506,15 +543,16 @@ def label_ports(sheet, rows, nets, left, right):
 
 
 def draw_ap(layout):
-    rows = ["vdd", "vss", "vcm", "vtune"] + AP_NETS
+    rows = SIGNAL + ["vdd", "vss", "vcm", "vtune"] + AP_NETS
     sheet = build_ap(layout, "ttd_ap", rows)
     channel = Channel(LOWER_EDGE + 0.6, rows)
-    label_ports(sheet, channel.rows, rows[:4] + ["inp", "inn", "outp", "outn"], 1.1, sheet.width - 0.2)
+    label_ports(sheet, channel.rows, ["vdd", "vss", "vcm", "vtune", "inp", "inn", "outp", "outn"], 1.1,
+                sheet.width - 0.2)
     return sheet
 
 
 def draw_stage(layout):
-    rows = GLOBAL + AP_NETS
+    rows = SIGNAL + GLOBAL + AP_NETS
     stage = Sheet(layout, "ttd_stage8")
     parts = [build_switches(layout, "ttd_stage8_in", rows, True)]
     section = build_ap(layout, "ttd_ap", rows)
