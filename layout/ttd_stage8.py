@@ -529,7 +529,7 @@ def build_switches(layout, name, rows, entry):
 # lie at the other end of the section. The reference wires run the whole
 # stage, so each has an empty row on both sides and only quiet rails as
 # neighbours. "" is an empty row.
-SIGNAL   = ["inp", "outp", "inn", "outn", ""]
+SIGNAL   = ["outp", "inp", "", "inn", "outn", "", ""]
 GLOBAL   = ["sel", "selb", "vdd", "", "rp", "", "vss", "", "rn", "", "vcm", "vtune"]
 AP_NETS  = ["vcasn", "n1", "s1a", "d1a", "s1b", "d1b", "nl", "s2a", "d2a", "s2b", "d2b", "cms1",
             "vpl", "cms2", "pd", "vcasp", "pa", "pb", "vpb", "", "outn_up", "fb", "fa", "outp_up", ""]
