@@ -40,7 +40,7 @@ set codes = ( 8 63 )
 set nfet     = msky130_fd_pr__nfet_01v8
 set pfet     = msky130_fd_pr__pfet_01v8
 set nsources = ( xt1a_0 xt1b_0 xt2a_0 xt2b_0 xe1a_0 xtfa_0 xtfb_0 xts1_0 xts2_0 xtl xnp xc1a xc1b xc2a xc2b )
-set psources = ( xk1a xk1b xk2a xk2b xla_0 xlb_0 xqa xqb )
+set psources = ( xk1a_0 xk1b_0 xk2a_0 xk2b_0 xla_0 xlb_0 xqa_0 xqb_0 )
 
 let supply = @vdd[dc]
 set supply = "$&supply"

@@ -27,8 +27,15 @@ set num_threads=1
 set pfet = msky130_fd_pr__pfet_01v8
 op
 let offset = v(op) - v(on)
-let top = @m.xdut.xqa.{$pfet}[id] - @m.xdut.xqb.{$pfet}[id]
-let trim = @m.xdut.xk1b.{$pfet}[id] + @m.xdut.xk2a.{$pfet}[id] - @m.xdut.xk1a.{$pfet}[id] - @m.xdut.xk2b.{$pfet}[id]
+* drain currents, fingers summed
+let qa = @m.xdut.xqa_0.{$pfet}[id] + @m.xdut.xqa_1.{$pfet}[id] + @m.xdut.xqa_2.{$pfet}[id] + @m.xdut.xqa_3.{$pfet}[id] + @m.xdut.xqa_4.{$pfet}[id] + @m.xdut.xqa_5.{$pfet}[id] + @m.xdut.xqa_6.{$pfet}[id] + @m.xdut.xqa_7.{$pfet}[id] + @m.xdut.xqa_8.{$pfet}[id] + @m.xdut.xqa_9.{$pfet}[id]
+let qb = @m.xdut.xqb_0.{$pfet}[id] + @m.xdut.xqb_1.{$pfet}[id] + @m.xdut.xqb_2.{$pfet}[id] + @m.xdut.xqb_3.{$pfet}[id] + @m.xdut.xqb_4.{$pfet}[id] + @m.xdut.xqb_5.{$pfet}[id] + @m.xdut.xqb_6.{$pfet}[id] + @m.xdut.xqb_7.{$pfet}[id] + @m.xdut.xqb_8.{$pfet}[id] + @m.xdut.xqb_9.{$pfet}[id]
+let k1a = @m.xdut.xk1a_0.{$pfet}[id] + @m.xdut.xk1a_1.{$pfet}[id] + @m.xdut.xk1a_2.{$pfet}[id] + @m.xdut.xk1a_3.{$pfet}[id]
+let k1b = @m.xdut.xk1b_0.{$pfet}[id] + @m.xdut.xk1b_1.{$pfet}[id] + @m.xdut.xk1b_2.{$pfet}[id] + @m.xdut.xk1b_3.{$pfet}[id]
+let k2a = @m.xdut.xk2a_0.{$pfet}[id] + @m.xdut.xk2a_1.{$pfet}[id] + @m.xdut.xk2a_2.{$pfet}[id] + @m.xdut.xk2a_3.{$pfet}[id]
+let k2b = @m.xdut.xk2b_0.{$pfet}[id] + @m.xdut.xk2b_1.{$pfet}[id] + @m.xdut.xk2b_2.{$pfet}[id] + @m.xdut.xk2b_3.{$pfet}[id]
+let top = qa - qb
+let trim = k1b + k2a - k1a - k2b
 set offset_v = "$&offset"
 set load_top = "$&top"
 set load_trim = "$&trim"

@@ -16,7 +16,8 @@ BIAS_ENDS = (0, 63)
 # the original net and the forward side gets a new one; both become pins.
 LOOPS = {
     "section_cmfb": {
-        "cell": "ttd_ap", "gates": {"xk1a": "vpbf", "xk1b": "vpbf", "xk2a": "vpbf", "xk2b": "vpbf"},
+        "cell": "ttd_ap",
+        "gates": {f"{trim}_{finger}": "vpbf" for trim in ("xk1a", "xk1b", "xk2a", "xk2b") for finger in range(4)},
         "pins": ["vpb", "vpbf"], "break": [("rp", "fp", 1)],
     },
     "buffer": {

@@ -44,15 +44,21 @@ CAP_BUS    = 2.2      # capm edge to the first Cf bus
 # column nets, gate net). A device drawn in several strips or fingers is
 # listed finger by finger in the schematic. Series nodes inside a strip
 # (LOCAL) get no contact and no track.
-LOAD_DRAINS = ["pb", "pa", "pb", "pa", "pb", "pa", "pb"]
-LOAD_COLUMNS = ["pa"] + [net for drain in LOAD_DRAINS + ["pd"] + [
-    {"pa": "pb", "pb": "pa"}[drain] for drain in LOAD_DRAINS[::-1]] for net in ("vdd", drain)] + ["vdd", "pb"]
-TRIM_DRAINS = ["d1a", "d1b", "d2a", "d2b"]
-TRIM_COLUMNS = ["vdd"] + [net for drain in TRIM_DRAINS + TRIM_DRAINS[::-1] for net in (drain, "vdd")]
-SERIES_1 = ["s1a"] + [f"q1a{index}" for index in range(1, 8)] + ["vss"] + \
-           [f"q1b{index}" for index in range(7, 0, -1)] + ["s1b"]
-SERIES_S = ["cms1", "ts1_1", "ts1_2", "ts1_3", "vss", "ts2_3", "ts2_2", "ts2_1", "cms2"]
-LOCAL    = set(SERIES_1[1:8] + SERIES_1[9:16] + SERIES_S[1:4] + SERIES_S[5:8])
+def between(drains, source):
+    """Drain columns with a shared source column between each two."""
+    return [net for drain in drains for net in (drain, source)][:-1]
+
+
+# loads: common centroid about the diode leg, a and b swapped in the mirror half
+LOAD_HALF    = ["pb", "pa", "pb", "pa", "pb", "pa", "pb"]
+LOAD_MIRROR  = [{"pa": "pb", "pb": "pa"}[net] for net in LOAD_HALF[::-1]]
+LOAD_COLUMNS = between(["pa"] + LOAD_HALF + ["pd"] + LOAD_MIRROR + ["pb"], "vdd")
+TRIM_DRAINS  = ["d1a", "d1b", "d2a", "d2b"]
+TRIM_COLUMNS = ["vdd"] + between(TRIM_DRAINS + TRIM_DRAINS[::-1], "vdd") + ["vdd"]
+SERIES_1     = ["s1a"] + [f"q1a{index}" for index in range(1, 8)] + ["vss"] + \
+               [f"q1b{index}" for index in range(7, 0, -1)] + ["s1b"]
+SERIES_S     = ["cms1", "ts1_1", "ts1_2", "ts1_3", "vss", "ts2_3", "ts2_2", "ts2_1", "cms2"]
+LOCAL        = set(SERIES_1[1:8] + SERIES_1[9:16] + SERIES_S[1:4] + SERIES_S[5:8])
 
 AP_LOWER_IN = [
     ("xm1",  "n", 2.32, 1.2,  ["s1a", "d1a", "s1a"], "inp"),
@@ -96,14 +102,14 @@ AP_UPPER_P = [
     ("xq",   "p", 8.4,  0.5,  ["outn", "pb", "outn", "pb", "outn", "pb"], "vcasp"),
     ("xq",   "p", 8.4,  0.5,  ["outp", "pa", "outp", "pa", "outp", "pa"], "vcasp"),
 ]
-AP_LOWER = AP_LOWER_IN + AP_LOWER_OUT
-AP_RES  = [("s1a", "s1b", 9.5), ("s2a", "s2b", 10.0)]   # res_high_po, w 0.69
-AP_CAPS = [("outp", "fa", 10.2, 20.4), ("outn", "fb", 10.2, 20.4), ("outn", "fb", 10.2, 20.4),
-           ("outp", "fa", 10.2, 20.4), ("outp", "vpb", 5.0, 5.0), ("outn", "vpb", 5.0, 5.0)]
-CAP_BUSES = ["outp", "fa", "vpb", "fb", "outn"]          # from the bottom
-RES_W = 0.69
-SLOTS   = ["vdd", "vpb", "", "outn", "fb", "fa", "outp"]   # risers right of the upper row
-CAP_GAP = 1.85                                           # capm to the next unit's capm
+AP_LOWER  = AP_LOWER_IN + AP_LOWER_OUT
+AP_RES    = [("s1a", "s1b", 9.5), ("s2a", "s2b", 10.0)]         # res_high_po w 0.69, left and right net, l
+AP_CAPS   = [("outp", "fa",  10.2, 20.4), ("outn", "fb",  10.2, 20.4), ("outn", "fb", 10.2, 20.4),
+             ("outp", "fa",  10.2, 20.4), ("outp", "vpb", 5.0,  5.0),  ("outn", "vpb", 5.0, 5.0)]
+CAP_BUSES = ["outp", "fa", "vpb", "fb", "outn"]                  # from the bottom
+SLOTS     = ["vdd", "vpb", "", "outn", "fb", "fa", "outp"]       # risers right of the upper row
+RES_W     = 0.69
+CAP_GAP   = 1.85                                                 # capm to the next unit's capm
 
 SPDT_LOWER = [
     ("xna",  "n", 2.0,  0.15, ["com", "a"], "selb"),
@@ -439,7 +445,7 @@ class Block:
 
 
 def cap_array(block, x, y, slot_x):
-    """The MIM units in a row over one met2 bus a net, each bus reaching down at slot_x."""
+    """The MIM units in a row over one met2 bus per net, each bus reaching down at slot_x."""
     sheet = block.sheet
     bus_y = {net: y - CAP_BUS - (len(CAP_BUSES) - 1 - index) * PITCH for index, net in enumerate(CAP_BUSES)}
     spans = {net: [slot_x[net], slot_x[net]] for net in bus_y}
@@ -461,8 +467,8 @@ def cap_array(block, x, y, slot_x):
         sheet.via2(slot_x[net], bus_y[net])
         sheet.wire(3, slot_x[net], bus_y[net], slot_x[net], track_y, 0.34)
         sheet.via2(slot_x[net], track_y)
-        if net in UPPER_ALIAS:
-            sheet.via2(slot_x[net], block.channel.tap(block.name, UPPER_ALIAS[net], slot_x[net]))
+        if net in ALIAS:
+            sheet.via2(slot_x[net], block.channel.tap(block.name, ALIAS[net], slot_x[net]))
     return left - CAP_GAP
 
 
@@ -478,7 +484,7 @@ def build_ap(layout, name, rows):
     the output tracks stay short.
     """
     block = Block(layout, name, rows)
-    block.alias = UPPER_ALIAS
+    block.alias = ALIAS
     x = block.row(BOUNDARY, AP_LOWER_IN, False, "vss")
     x = block.resistors(x + 0.5, AP_RES)
     lower_end = block.row(x, AP_LOWER_OUT, False, "vss")
@@ -533,7 +539,7 @@ SIGNAL   = ["outp", "inp", "", "inn", "outn", "", ""]
 GLOBAL   = ["sel", "selb", "vdd", "", "rp", "", "vss", "", "rn", "", "vcm", "vtune"]
 AP_NETS  = ["vcasn", "n1", "s1a", "d1a", "s1b", "d1b", "nl", "s2a", "d2a", "s2b", "d2b", "cms1",
             "vpl", "cms2", "pd", "vcasp", "pa", "pb", "vpb", "", "outn_up", "fb", "fa", "outp_up", ""]
-UPPER_ALIAS = {"outp": "outp_up", "outn": "outn_up"}
+ALIAS    = {"outp": "outp_up", "outn": "outn_up"}   # upper-row taps of the outputs
 PORTS    = ["inp", "inn", "outp", "outn", "sel", "vcm", "vtune", "vdd", "vss"]
 
 
