@@ -29,7 +29,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # main job: the channel at one corner
-channel: build
+channel: build layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 
 # every configuration in signoff/, the included limits files aside
@@ -44,7 +44,7 @@ signoff: build layout
 check: setup build test signoff
 
 # generated: calibrated codes of the corners for the thd, noise and mismatch benches
-calibrated-codes: build
+calibrated-codes: build layout
 	@set -e; for corner in tt ss_1v7_0c ff_1v9_85c; do \
 	    $(SIGNOFF) sim $(CONFIG) channel --corner $$corner; \
 	done | tee build/calibrated_codes.log

@@ -25,7 +25,7 @@ alter vc3 dc = 0
 alter vc2 dc = 0
 alter vc1 dc = 0
 alter vc0 dc = 0
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -33,7 +33,7 @@ alter vc3 dc = 0
 alter vc2 dc = 0
 alter vc1 dc = 0
 alter vc0 dc = $vs
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -41,7 +41,7 @@ alter vc3 dc = 0
 alter vc2 dc = 0
 alter vc1 dc = $vs
 alter vc0 dc = 0
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -49,7 +49,7 @@ alter vc3 dc = 0
 alter vc2 dc = 0
 alter vc1 dc = $vs
 alter vc0 dc = $vs
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -57,7 +57,7 @@ alter vc3 dc = 0
 alter vc2 dc = $vs
 alter vc1 dc = 0
 alter vc0 dc = 0
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -65,7 +65,7 @@ alter vc3 dc = 0
 alter vc2 dc = $vs
 alter vc1 dc = 0
 alter vc0 dc = $vs
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -73,7 +73,7 @@ alter vc3 dc = 0
 alter vc2 dc = $vs
 alter vc1 dc = $vs
 alter vc0 dc = 0
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -81,7 +81,7 @@ alter vc3 dc = 0
 alter vc2 dc = $vs
 alter vc1 dc = $vs
 alter vc0 dc = $vs
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -89,7 +89,7 @@ alter vc3 dc = $vs
 alter vc2 dc = 0
 alter vc1 dc = 0
 alter vc0 dc = 0
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -97,7 +97,7 @@ alter vc3 dc = $vs
 alter vc2 dc = 0
 alter vc1 dc = 0
 alter vc0 dc = $vs
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -105,7 +105,7 @@ alter vc3 dc = $vs
 alter vc2 dc = 0
 alter vc1 dc = $vs
 alter vc0 dc = 0
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -113,7 +113,7 @@ alter vc3 dc = $vs
 alter vc2 dc = 0
 alter vc1 dc = $vs
 alter vc0 dc = $vs
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -121,7 +121,7 @@ alter vc3 dc = $vs
 alter vc2 dc = $vs
 alter vc1 dc = 0
 alter vc0 dc = 0
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -129,7 +129,7 @@ alter vc3 dc = $vs
 alter vc2 dc = $vs
 alter vc1 dc = 0
 alter vc0 dc = $vs
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -137,7 +137,7 @@ alter vc3 dc = $vs
 alter vc2 dc = $vs
 alter vc1 dc = $vs
 alter vc0 dc = 0
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 
@@ -145,7 +145,7 @@ alter vc3 dc = $vs
 alter vc2 dc = $vs
 alter vc1 dc = $vs
 alter vc0 dc = $vs
-ac dec 40 1e5 5e7
+ac dec 30 1e5 2e7
 write sweep.raw v(sp) v(sn) v(outp) v(outn)
 destroy all
 .endc

@@ -54,7 +54,7 @@ xn3_0    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.
 xn3_1    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3_2    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3_3    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3_0    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58             $ same unit as the dac; 12 of them put 1.67 uA in each dac unit
+xp3_0    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58             $ same unit as the dac; 9 of them put 2.2 uA in each dac unit
 xp3_1    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xp3_2    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xp3_3    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -63,9 +63,6 @@ xp3_5    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.
 xp3_6    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xp3_7    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xp3_8    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp3_9    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp3_10   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp3_11   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * leg reference
 xn4_0    pleg   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ copies of the core diode unit

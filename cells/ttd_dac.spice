@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------
 .subckt ttd_dac b5 b4 b3 b2 b1 b0 iref vtune vdd vss
 
-* Units are long and at low gm/Id for matching. The switches are sized for 1.67 uA
+* Units are long and at low gm/Id for matching. The switches are sized for 2.2 uA
 * a unit with vtune at 0.8 V, at ss and 1.7 V.
 
 * offset leg, 6 units
@@ -48,8 +48,8 @@ xp5_28   d5     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.
 xp5_29   d5     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xp5_30   d5     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xp5_31   d5     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xs5      d5     b5     vtune  vss  sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsd5     d5     nb5    dump   vss  sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xs5      d5     b5     vtune  vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsd5     d5     nb5    dump   vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xip5     nb5    b5     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin5     nb5    b5     vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -70,8 +70,8 @@ xp4_12   d4     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.
 xp4_13   d4     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xp4_14   d4     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xp4_15   d4     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xs4      d4     b4     vtune  vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsd4     d4     nb4    dump   vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs4      d4     b4     vtune  vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsd4     d4     nb4    dump   vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xip4     nb4    b4     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin4     nb4    b4     vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -84,8 +84,8 @@ xp3_4    d3     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.
 xp3_5    d3     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xp3_6    d3     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xp3_7    d3     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xs3      d3     b3     vtune  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsd3     d3     nb3    dump   vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs3      d3     b3     vtune  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsd3     d3     nb3    dump   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xip3     nb3    b3     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin3     nb3    b3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -94,8 +94,8 @@ xp2_0    d2     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.
 xp2_1    d2     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xp2_2    d2     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xp2_3    d2     iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xs2      d2     b2     vtune  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsd2     d2     nb2    dump   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2      d2     b2     vtune  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsd2     d2     nb2    dump   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xip2     nb2    b2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin2     nb2    b2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

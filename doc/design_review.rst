@@ -35,7 +35,7 @@ The findings below are listed in the order they were raised.
      - Common mode raised to 1.25 V (1.20 to 1.30 V).
      - spdt bench at ss_1v7_0c: 982 Ohm at 1.25 V and 1682 Ohm at
        1.15 V, the worst of VCM +/- 0.1 V (met at VCM, 1.7 kOhm at the low
-       edge). headroom bench at ss_1v7_0c: see section 3.
+       edge). headroom bench at ss_1v7_0c: see section 4.
    * - R2
      - The fifteen sections' third harmonics add nearly in phase, so the line
        misses -36 dBc at full swing unless each section runs far more current.
@@ -69,14 +69,16 @@ The findings below are listed in the order they were raised.
        mismatch row.
      - serious
      - Large reference and mirror devices, shared-chain Gm sigma of 0.3%.
-     - mismatch bench at tt: see section 3.
+     - bias_chain bench, 30 samples at tt: 1.18% current sigma in the shared
+       chain (from 4.1%). mismatch row: see the README.
    * - R7
      - The line offset moves the calibration decision by 1.3 ns sigma at the
        8-unit stage.
      - serious
      - Two searches, the second with B0 inverted, codes averaged.
-     - Calibration with mismatch (30 samples, outside CI): not built yet,
-       listed as pending.
+     - Calibration with mismatch: ``make calibration-mismatch`` runs the
+       calibration and the code delays in one ngspice session (benches/calibration.py);
+       its runs are not made yet, listed as pending.
    * - R8
      - Calibration can start inside the bias start-up window, and a wrong
        first bit is not recovered.
@@ -120,13 +122,16 @@ cases below.
        9.7 ns. The spare codes absorb about 3 mV, so one pass stops at code
        63 and the averaged code leaves code 15 about 7 ns long.
      - serious
-     - Not fixed yet. The DAC span must reach past both crossings by the
-       equivalent delay of the 8-unit stage's offset limit, and the error
-       of averaging two codes must enter the budget. The corner runs of
-       this work already use 53 of the 63 codes at ss_1v7_0c without
-       mismatch.
-     - Calibration with mismatch at both crossings: not built yet, listed
-       as pending (review:C1).
+     - Partly fixed. The DAC's offset leg is 6 units and its unit 2.2 uA, so
+       the locked corners calibrate at codes 5 to 57 with the drawn stage.
+       The error of averaging two codes is in the budget of architecture
+       section 6 (Abatau delay channel: architecture).
+     - stage8 bench at the crossings (``make crossings``): the 8-unit stage
+       reaches 100 ns at codes 6 to 58 at all five crossings, with its gain
+       match 0.09 to 0.51 dB. ss_1v7_85c at code 58 leaves about 5 codes, less
+       than three sigma of the 8-unit stage's offset, and calibration with
+       mismatch has not been run to its end (listed as review:C1 and
+       calibration_mismatch in signoff/pending).
    * - C2
      - The mean of two codes one apart is a half, and rounding it down
        leaves the 8-unit delay up to 1.5 steps long, 5.7 ns at code 15 at
@@ -137,13 +142,119 @@ cases below.
      - Logic testbench case with passes one code apart (c1 30, c2 29,
        applied 30): passes (pytest, tests/test_logic.py).
 
-3 Runs made for the review
+3 Findings of the first cut's review
+====================================
+
+The first cut was read as netlists and waveforms after its sign-off run, and
+the plan was revised. A second reading of the revised plan added F10 to F14.
+The results below come from design runs of the reworked circuits, named with
+their commands; the README's table gives the rows of the final sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and result
+   * - F1
+     - Stage delays are not binary: S1, S2 and S4 short, S8 long, code 7
+       the worst code at every corner (-2.69 ns at tt).
+     - serious
+     - The channel bench prints each stage's error against n/8 of S8. The
+       cause found was the buffers, whose delay moves with the load that the
+       next stage's throw presents (3.4 ns for B1 at tt), so the undrawn stages
+       carry input dummies on the delay throw.
+     - channel bench stage1/2/4_error_ns (README). Before the dummies: -0.73,
+       -1.57 and -2.90 ns at tt (extracted).
+   * - F2
+     - Section common mode 50 mV low at ss_1v7_0c and 100 mV high at
+       ff_1v9_85c, so gain depends on the code.
+     - serious
+     - Replica-fed load mirror and trims at the cascode sources.
+     - section bench at codes 8 and 63: within -16.6 to +8.0 mV of VCM at
+       tt, ss_1v7_0c, ff_1v9_85c, ss_1v7_85c and ff_1v9_0c (schematic).
+   * - F3
+     - Cascoded loads give 31% of section noise, 2% mismatch and no
+       headroom at ss.
+     - serious
+     - 15 long load fingers a side under a wide cascode.
+     - section noise 129 uVrms at tt, code 8 (budget about 100); load-current
+       offset 1.22 mV sigma (``section_offset`` bench, 30 samples, budget
+       1.5); headroom 34 to 45 mV on the loads at ss_1v7_0c and ss_1v7_85c
+       at code 63 (budget 50), so not met there.
+   * - F4
+     - Shared bias chain current sigma 4.1%.
+     - serious
+     - Long core PMOS, 49 um2 DAC units, stacked vtune diode of 157 um2.
+     - bias_chain bench, 30 samples at tt: 1.18% (met).
+   * - F5
+     - Calibrated delay 0.5 to 1.1 ns longer in transient than in .ac.
+     - serious
+     - Section pairs with heavier degeneration.
+     - section bench: 0.45% at the tt calibration code, 0.76% and 1.4% at
+       the fast corners (budget 0.2%), not met.
+   * - F6
+     - vtune settles in 158 to 304 ns while a trial was sampled after
+       200 ns.
+     - serious
+     - Trials applied on the falling edge (300 ns to the sample), bias chain
+       sized for settling.
+     - logic testbench: no trial sampled less than 300 ns after it was
+       applied (pytest); vtune_step bench: 107 ns at ff_1v9_0c and 101 ns at
+       tt for a 32-code step (met).
+   * - F7
+     - Power 5.08 mW at ss_1v7_0c and 7.53 mW at ff_1v9_85c.
+     - minor
+     - Only typical is a row; every corner is printed.
+     - channel bench power_mw at each corner (README).
+   * - F8
+     - Dynamic range 31.6 dB against the 44 dB stretch.
+     - minor
+     - Rests on section noise; printed by the model bench.
+     - Not built yet (model).
+   * - F9, F14
+     - thd and noise judged at the .ac search's code, not the calibrated one.
+     - serious
+     - Both read benches/calibrated_codes.txt (``make calibrated-codes``);
+       the channel bench prints code_drift, a row of the project's own.
+     - code_drift row at every corner (README).
+   * - F10
+     - B1 to B3 give 340 uVrms, against 140 for all four buffers.
+     - serious
+     - One tail under split degeneration; the noise bench prints the
+       breakdown by block.
+     - 174 to 188 uVrms each at the locked corners (noise bench), not met.
+   * - F11
+     - The code step cannot hold 1.5% at ff_1v9_0c while the span reaches
+       both crossings.
+     - serious
+     - Offset leg of 6 units and 2.2 uA units, so the locked corners sit at
+       codes 5 to 57.
+     - The step at ff_1v9_0c is coarser than 1.5% and ss_1v7_85c is not
+       reached (case C1 stays open; doc/open_limits.rst).
+   * - F12
+     - A source-degenerated load sized at ss_1v7_0c has no headroom at
+       ss_1v7_85c.
+     - fatal
+     - Long loads without degeneration, sized at ss_1v7_85c.
+     - section bench at ss_1v7_85c code 63: 45 mV on the load cascode
+       (budget 50), not met.
+   * - F13
+     - vtune carries 4.8 pF and settles in about 220 ns.
+     - serious
+     - As F6.
+     - As F6.
+
+4 Runs made for the review
 ==========================
 
 The runs below were made on the schematic of the first cut. They are design
 runs, not rows of the specification, and their figures are recorded here.
 
-3.1 Current-source headroom at ss_1v7_0c
+4.1 Current-source headroom at ss_1v7_0c
 ----------------------------------------
 
 The headroom bench (``signoff sim signoff/ttd.toml headroom --corner
@@ -157,7 +268,7 @@ The start-up device of the reference (-249 mV) is off by design. R1 is
 therefore still open at the slow corner: the PMOS loads do not keep 0.45 V
 with a cascode at the current that the slow corner's code asks for.
 
-3.2 Stage order
+4.2 Stage order
 ---------------
 
 scripts/reverse_order.py runs the thd and noise benches at tt with the stage
@@ -169,7 +280,7 @@ The order costs little in either, as the plan expects, so the 8-unit stage
 stays first, where the latch sees only B0 and one switch pair in front of
 it.
 
-3.3 Delay error with mismatch
+4.3 Delay error with mismatch
 -----------------------------
 
 The mismatch row at tt, 30 samples at the typical code 24, gives a worst

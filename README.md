@@ -1,6 +1,6 @@
 # Abatau delay channel
 
-Abatau is a self-calibrating analog fine true-time-delay channel for the receive side of a wearable ultrasound patch, on SKY130. It delays a differential echo by 0 to 187.5 ns in 16 codes of 12.5 ns, one sixteenth of the 5 MHz centre period. Four binary stages of 8, 4, 2 and 1 gm-C all-pass sections each switch between a plain reference path and a delay path, so the delay holds across the band. At start-up a StrongARM latch and a successive-approximation search in SystemVerilog tune every section's transconductance through a 6-bit current DAC.
+Abatau is a self-calibrating analog fine true-time-delay channel for the receive side of a wearable ultrasound patch, on SKY130. It delays a differential echo by 0 to 187.5 ns in 16 codes of 12.5 ns, one sixteenth of the 5 MHz centre period. Four binary stages of 8, 4, 2 and 1 gm-C all-pass sections each switch between a plain reference path and a delay path, so the delay holds across the band. At start-up a StrongARM latch and a successive-approximation search in SystemVerilog tune every section's transconductance through a 6-bit current DAC. The 8-unit stage with its switches is drawn by a klayout.db script, and every channel bench simulates its extraction.
 
 ## 1 Block diagram
 
@@ -47,20 +47,33 @@ Two commands do all the set-up on a fresh machine of this kind, from the project
 | main job: the channel at tt, with its calibrated code and 16 delays | `make setup channel` |
 | the tests and the whole sign-off, as CI runs them | `bash .ci/run` |
 
-`.ci/run` installs the Debian and PyPI packages it uses, builds the logic, runs pytest (`make test`), then `signoff run signoff/ttd.toml` and prints the pending list. `make channel CORNER=ss_1v7_0c` runs another corner.
+`.ci/run` installs the Debian and PyPI packages it uses, builds the logic and the layout, runs pytest (`make test`), then `signoff run` on signoff/ttd.toml and signoff/ttd_stage8.toml, and prints the pending list. `make channel CORNER=ss_1v7_0c` runs another corner.
 
-The project needs these tools of the machine image: ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off; `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
+Design runs that are too long for CI are make targets, and their results are recorded in doc/.
+
+| Target | What it runs |
+|---|---|
+| `make calibrated-codes` | the channel at the three corners, then writes benches/calibrated_codes.txt and benches/typical_code.spice |
+| `make wire-estimates` | extracts the drawn stage and writes the wire loads of S4, S2 and S1 |
+| `make crossings` | each block's short bench at the five crossings (design/crossings.toml) |
+| `make calibration-mismatch` | calibration and the code delays in one mismatch draw, 30 samples at tt and 10 at ss_1v7_85c and ff_1v9_0c |
+| `make reverse-order` | THD and noise with the stages in order 1, 2, 4, 8 |
+| `make layout-picture` | doc/ttd_stage8_layout.png |
+
+The project needs these tools of the machine image: ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Magic and Netgen (through `signoff`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off; `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
 
 ## 4 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; ttd_channel.spice holds the analog core and the top |
+| layout/ | klayout.db script of the 8-unit stage (`make layout`, GDS under build/gds) |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks and the command benches of the sign-off |
-| ttd/ | Python readers: delay, group delay, gain, THD, noise, loop gain |
-| tests/ | pytest tests of the readers; test inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| ttd/ | Python readers and bench helpers: delay, group delay, gain, THD, noise and its breakdown, loop gain, calibrated codes |
+| tests/ | pytest tests of the readers and the logic; test inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configurations (ttd.toml, ttd_stage8.toml), the locked limits and the pending list |
+| design/ | design configurations of the crossings and of calibration with mismatch, outside CI |
 | doc/ | design review table, design notes |
 
 ## 5 Documents
