@@ -80,9 +80,11 @@ of 1.06 um and 1.0 um fall in other bins of the kit's models than the
 schematic's single 2.12 um and 2 um devices, and the capacitor units of
 8.75 x 17.5 um add perimeter capacitance. Junction areas were not the
 cause (setting them to the schematic's values moved the delay by 0.01 ns).
-The schematic is now written with the fingers as drawn, and the undrawn
-stages carry wire loads generated from the extraction of the drawn stage
-(``make wire-estimates``).
+The schematic of the section is now written with the fingers as drawn, and
+the undrawn stages carry wire loads generated from the extraction of the
+drawn stage (``make wire-estimates``). A section of S4 with those loads then
+measured 12.64 ns against 12.67 ns for a section of the extracted S8 at
+code 18, tt.
 
 8 Integrated noise plot with one spectrum point
 ===============================================
@@ -99,3 +101,78 @@ spectrum and once for the contributions.
 The thd, noise and mismatch decks share the channel core through an include
 file, whose own includes name the project as $ROOT. ngspice reads such a
 name from the environment, so the command benches set ROOT for each run.
+
+10 Cascode current bled below the signal current
+================================================
+
+PMOS current sources at the cascode sources of the section cut the load
+current and its noise, but the 200 mVpp calibration signal current (about
+55% of the pair current) then cut the cascodes off, and the transient delay
+error reached 30 to 100%. They were removed; each cascode's bias current
+must exceed its peak signal current.
+
+11 Common-mode sense pair in triode
+===================================
+
+A PMOS diode node sits near 0.3 to 0.6 V at 1.7 V, because the PMOS
+threshold is about 1 V, so an NMOS sense pair draining into it ran in triode
+and the common mode sat 40 to 250 mV off. The sense devices are now long,
+with their sources low, and drive wide trims at the cascode sources.
+
+12 Load mirror fed from a unit at another drain voltage
+=======================================================
+
+A 2/1 vtune unit moves 0.15 to 0.35 of its current per volt of drain
+voltage. Feeding the section's load mirror from a unit whose drain sat away
+from the tails' gave 50 to 230 mV of common-mode error across codes. A copy
+device with its gate on vcm now holds that unit at the tails' drain voltage.
+
+13 Widened mirror devices
+=========================
+
+A 2:1 mirror made by doubling one device's width gave 1.7:1, because the
+kit's models are binned by width. Ratios are now made by repeating identical
+instances.
+
+14 Bias devices longer than the model bins
+==========================================
+
+Devices longer than 20 um have no model bin in this kit ("could not find a
+valid modelname"), and an nfet of w=0.42 l=20 falls in a bin whose pclm is
+negative at ss, where ngspice stops. Long devices are made of series stacks.
+
+15 Large matching devices slowed start-up
+=========================================
+
+DAC units and core mirrors of 100 um2 put about 45 pF on iref and 12 pF on
+pcore, and start-up took 2.7 to 3.8 us. The units were kept at 49 um2 (the
+sigma did not improve above that, the core PMOS set it), the K side was
+halved in length, and the buffer and VCM legs moved to a mirror of their own.
+
+16 DAC switches saturated at the slow corner
+============================================
+
+Doubling the DAC's current left the w=2 switches of the top legs in
+saturation at ss and 1.7 V, so the top codes stopped adding current. The
+switches now scale with their leg's current.
+
+17 Buffer delay moving with the next stage's throw
+==================================================
+
+After the redesign, S4, S2 and S1 measured -2.90, -1.57 and -0.73 ns
+against n/8 of S8 at tt, although their sections matched S8's to 0.03 ns.
+B1's delay was 5.89 ns with S4 on its reference throw and 2.51 ns on its
+delay throw (an .ac run of the extracted channel), because the reference
+throw hands the buffer the reference wire and the next stage's input while
+the delay throw hands it one section input, and the buffers' output
+resistance is high. The undrawn stages now carry MIM dummies on the delay
+throw's input (7.3, 5.3 and 3.6 um squares for S4, S2 and S1), sized from
+the 24 ps/fF that B1 showed. The code-15 error at tt fell from 3.68 to
+1.11 ns and at ss_1v7_0c from 7.25 to 0.96 ns (channel bench).
+
+18 Drawn stage LVS after an output strap
+========================================
+
+An output strap added at the top of the section channel was drawn in the
+switch blocks too, where nothing joins it to the outputs, and LVS of the
+stage failed. The strap is now drawn in the sections alone.
