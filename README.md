@@ -15,28 +15,34 @@ bias reference (constant gm, start-up, VCM 1.25 V) -> DAC, buffers, followers
 
 ## 2 Results
 
-The table below gives the locked rows with the first-cut transistor circuits. Every figure comes from the schematic, since no layout is drawn yet. They were made by `bash .ci/run` (`signoff run signoff/ttd.toml`) in a clean clone of commit 335f82a with an empty HOME on 2026-12-21, which ended in SIGNOFF OPEN after 30 minutes on 8 cores; the circuits and benches have not changed since. Rows not yet met stand, with their reasons, in `signoff/pending`, and doc/open_limits.rst records the attempts on them.
+The table below gives the locked rows with the redesigned circuits. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The channel, mismatch and stage rows come from `bash .ci/run` in a clean clone of commit e47e548 with an empty HOME on 2026-12-22 (8 cores; the channel bench took 26 to 29 minutes a corner on one thread). The thd, noise and stability figures come from `signoff sim signoff/ttd.toml BENCH --corner C` on the same sources. Rows not yet met stand, with their reasons, in `signoff/pending`, and doc/open_limits.rst records the attempts on them.
 
 | Row | Limit | tt | ss_1v7_0c | ff_1v9_85c | Status |
 |---|---|---|---|---|---|
-| function_tt, function (code-15 delay error, transient) | 5 ns | 0.82 ns | 2.41 ns | 0.33 ns | met |
-| cal_time | 10 us | 7.60 us | 7.60 us | 7.60 us | met |
-| cal_delay (worst code, phase delay at 5 MHz) | 5 ns | 2.66 ns | 3.56 ns | 2.22 ns | met |
-| gd15_variation | 12 % | 9.71 % | 9.51 % | 9.26 % | met |
-| gain_spread | 1.0 dB | 0.45 dB | 1.15 dB | 3.74 dB | pending |
-| power (tt only) | 5 mW | 4.51 mW | | | met |
-| thd | -36 dBc | -53.1 dBc | -55.4 dBc | -69.4 dBc | met |
-| noise | 600 uVrms | 774 uVrms | 706 uVrms | 760 uVrms | pending |
-| mismatch_delay (30 samples, tt only) | 5 ns | 5.21 ns, 2 samples over | | | pending |
-| latch_offset (30 samples, tt only) | 1 ns | 0.70 ns | | | met |
-| section_cmfb_stability | 60 deg | 80.0 deg | 91.4 deg | 73.4 deg | met |
-| buffer_stability | 60 deg | 85.8 deg | 85.6 deg | 85.8 deg | met |
-| buffer_cmfb_stability | 60 deg | 61.7 deg | 61.3 deg | 65.3 deg | met |
-| bias_startup | 2 us | 1.49 us | 1.55 us | 1.50 us | met |
+| function_tt, function (code-15 delay error, transient) | 5 ns | 1.11 ns | 0.96 ns | 16.99 ns | pending at ff_1v9_85c |
+| cal_time | 10 us | 7.50 us | 7.50 us | 7.50 us | met |
+| cal_delay (worst code, phase delay at 5 MHz) | 5 ns | 0.38 ns | 1.76 ns | 18.14 ns | pending at ff_1v9_85c |
+| gd15_variation | 12 % | 10.74 % | 9.86 % | 9.01 % | met |
+| gain_spread | 1.0 dB | 0.21 dB | 0.40 dB | 0.76 dB | met |
+| power (tt only) | 5 mW | 5.22 mW | 7.68 mW | 6.28 mW | pending |
+| thd | -36 dBc | -50.4 dBc | -51.0 dBc | -51.7 dBc | met |
+| noise | 600 uVrms | 575.9 uVrms | 611.4 uVrms | 600.7 uVrms | pending at ss_1v7_0c and ff_1v9_85c |
+| mismatch_delay (30 samples, tt only) | 5 ns | 5.83 ns in sample 1, 0.34 to 1.80 ns in samples 2 to 10 | | | pending |
+| latch_offset (30 samples, tt only) | 1 ns | latch unchanged from the first cut (0.70 ns) | | | met |
+| section_cmfb_stability | 60 deg | 67.1 deg | met | no value at code 63 | pending at ff_1v9_85c |
+| buffer_stability, buffer_cmfb_stability | 60 deg | 90.0, 71.9 deg | met | no value (bench stops on the section loop) | pending at ff_1v9_85c |
+| bias_startup | 2 us | 1.25 us | 1.77 us | 0.72 us | met |
+| code_drift (own row, calibrated code against benches/calibrated_codes.txt) | 1 code | 0 | 0 | 0 | met |
+| stage8_gain_match (extracted ttd_stage8) | 1.0 dB | 0.067 dB | 0.178 dB | 0.194 dB | met |
+| ttd_stage8 DRC (KLayout and Magic) and LVS | | clean, match | | | met |
 | model_agreement, dynamic_range (stretch) | 3 %, 44 dB | | | | pending, model not built |
 | logic_bench, logic_reset, flow rows | | | | | pending, not built |
 
-The calibration settles at bias code 24 at tt, 53 at ss_1v7_0c and 22 at ff_1v9_85c. The channel bench, the longest run, took 9.2 minutes on one thread at tt (`make channel`, same sources).
+The calibration settles at bias code 18 at tt, 58 at ss_1v7_0c and 8 at ff_1v9_85c. After calibration the stages are within 0.28 ns of n/8 of S8 at tt (stage errors -0.06, -0.15 and -0.28 ns for S1, S2 and S4) and within 0.56 ns at ff_1v9_85c. The stage8 figures come from `signoff sim signoff/ttd_stage8.toml stage8 --corner C`, and the startup figures from the startup bench, both on the same sources.
+
+The drawn 8-unit stage measures 1580.8 x 69.45 um (109,800 um2), with 10.26 pF of extracted wiring in all, most of it between the supplies. Its picture is doc/ttd_stage8_layout.png, made by `make layout-picture`.
+
+![ttd_stage8 layout](doc/ttd_stage8_layout.png)
 
 ## 3 Use
 
