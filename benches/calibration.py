@@ -75,8 +75,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, readers.ReaderError) as error:
-        print(f"calibration: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main("calibration", main)

@@ -94,7 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, readers.ReaderError) as error:
-        fail(str(error))
+    bench.run_main("channel", main)

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ttd import bench, metrics, readers  # noqa: E402
+from ttd import bench, metrics  # noqa: E402
 
 
 def main():
@@ -16,8 +16,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, readers.ReaderError) as error:
-        print(f"thd: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main("thd", main)

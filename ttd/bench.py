@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 
@@ -46,3 +47,14 @@ def run_at_calibrated_code(name, timeout=1200):
     deck.write_text(decks.assemble(root / "benches" / f"{name}.sp", header, netlist, root, bias_code=code))
     run_ngspice(deck, work, timeout)
     return work, code
+
+
+def run_main(name, main):
+    """Run a command bench's main; a bench or reader error fails it with one line."""
+    from ttd import readers
+
+    try:
+        main()
+    except (BenchError, readers.ReaderError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
