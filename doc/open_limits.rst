@@ -108,8 +108,11 @@ in attempt 2 below, but the calibrated delay misses at ff_1v9_85c.
        the 8-unit stage measures 92.4 ns in an .ac run of the same netlist,
        against code 5 for 100 ns.
    * - 3
-     - Input dummies on the undrawn stages (this run).
-     - See the README's results table.
+     - MIM dummies on the delay throw's input of S4, S2 and S1, so that the
+       buffers' delay does not move with the code.
+     - 1.11, 0.96 and 16.99 ns (extracted, sign-off run of commit e47e548
+       in a clean clone); the stages are within 0.28 ns of n/8 of S8 at tt,
+       but the fast-corner calibration error is unchanged.
 
 The .ac runs show B0's delay moving by only 1.25 ns with the code at
 ff_1v9_85c, so about 7 ns of the fast-corner error is in the latch decision
@@ -123,4 +126,9 @@ are the next runs to make there.
 Attempt 1 is the first cut: 5.21 ns worst of 30 samples at tt against 5 ns,
 from a shared bias chain of 4.1% current sigma. Attempt 2 reworked that chain
 to 1.18% current sigma (``signoff sim signoff/ttd.toml bias_chain --corner tt
---samples 30``); its figure is in the README's results table.
+--samples 30``) and redesigned the sections. In the sign-off run of commit
+e47e548 at the typical code 18, sample 1 gives 5.83 ns at code 15 with a gain
+spread of 1.29 dB in the same draw, and samples 2 to 10 give 0.34 to 1.80 ns.
+The gain spread of sample 1 points at one section whose common mode or
+current moved with the draw. The next attempt reads that sample's section
+operating points and the section's offset against its 1.22 mV sigma budget.
