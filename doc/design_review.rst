@@ -167,8 +167,11 @@ their commands; the README's table gives the rows of the final sign-off run.
        cause found was the buffers, whose delay moves with the load that the
        next stage's throw presents (3.4 ns for B1 at tt), so the undrawn stages
        carry input dummies on the delay throw.
-     - channel bench stage1/2/4_error_ns (README). Before the dummies: -0.73,
-       -1.57 and -2.90 ns at tt (extracted).
+     - channel bench stage1/2/4_error_ns, extracted: -0.73, -1.57 and
+       -2.90 ns at tt before the dummies; -0.06, -0.15 and -0.28 ns at tt,
+       0.03, 0.03 and 0.13 ns at ss_1v7_0c and -0.11, -0.28 and -0.56 ns at
+       ff_1v9_85c after them (sign-off run of commit e47e548). Met but for S4
+       at ff_1v9_85c.
    * - F2
      - Section common mode 50 mV low at ss_1v7_0c and 100 mV high at
        ff_1v9_85c, so gain depends on the code.
