@@ -15,7 +15,7 @@ bias reference (constant gm, start-up, VCM 1.25 V) -> DAC, buffers, followers
 
 ## 2 Results
 
-The table below gives the locked rows with the redesigned circuits. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The channel, mismatch and stage rows come from `bash .ci/run` in a clean clone of commit e47e548 with an empty HOME on 2026-12-22 (8 cores; the channel bench took 26 to 29 minutes a corner on one thread). The thd, noise and stability figures come from `signoff sim signoff/ttd.toml BENCH --corner C` on the same sources. Rows not yet met stand, with their reasons, in `signoff/pending`, and doc/open_limits.rst records the attempts on them.
+The table below gives the locked rows with the redesigned circuits. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The channel, mismatch and stage rows come from `bash .ci/run` in a clean clone of commit e47e548 with an empty HOME on 2026-12-22 (8 cores; the channel bench took 26 to 29 minutes a corner on one thread). The thd, noise, stability and bias_startup figures come from `signoff sim signoff/ttd.toml BENCH --corner C` on the same sources. Rows not yet met stand, with their reasons, in `signoff/pending`, and doc/open_limits.rst records the attempts on them.
 
 | Row | Limit | tt | ss_1v7_0c | ff_1v9_85c | Status |
 |---|---|---|---|---|---|
@@ -29,16 +29,16 @@ The table below gives the locked rows with the redesigned circuits. The 8-unit s
 | noise | 600 uVrms | 575.9 uVrms | 611.4 uVrms | 600.7 uVrms | pending at ss_1v7_0c and ff_1v9_85c |
 | mismatch_delay (30 samples, tt only) | 5 ns | 5.83 ns in sample 1, 0.34 to 1.80 ns in samples 2 to 10 | | | pending |
 | latch_offset (30 samples, tt only) | 1 ns | latch unchanged from the first cut (0.70 ns) | | | met |
-| section_cmfb_stability | 60 deg | 67.1 deg | met | no value at code 63 | pending at ff_1v9_85c |
-| buffer_stability, buffer_cmfb_stability | 60 deg | 90.0, 71.9 deg | met | no value (bench stops on the section loop) | pending at ff_1v9_85c |
-| bias_startup | 2 us | 1.25 us | 1.77 us | 0.72 us | met |
+| section_cmfb_stability | 60 deg | 63.8 deg | 65.3 deg | no value at code 63 | pending at ff_1v9_85c |
+| buffer_stability, buffer_cmfb_stability | 60 deg | 90.4, 76.9 deg | 90.3, 76.9 deg | no value (bench stops on the section loop) | pending at ff_1v9_85c |
+| bias_startup | 2 us | 1.24 us | 1.78 us | 0.75 us | met |
 | code_drift (own row, calibrated code against benches/calibrated_codes.txt) | 1 code | 0 | 0 | 0 | met |
 | stage8_gain_match (extracted ttd_stage8) | 1.0 dB | 0.067 dB | 0.178 dB | 0.194 dB | met |
 | ttd_stage8 DRC (KLayout and Magic) and LVS | | clean, match | | | met |
 | model_agreement, dynamic_range (stretch) | 3 %, 44 dB | | | | pending, model not built |
 | logic_bench, logic_reset, flow rows | | | | | pending, not built |
 
-The calibration settles at bias code 18 at tt, 58 at ss_1v7_0c and 8 at ff_1v9_85c. After calibration the stages are within 0.28 ns of n/8 of S8 at tt (stage errors -0.06, -0.15 and -0.28 ns for S1, S2 and S4) and within 0.56 ns at ff_1v9_85c. The stage8 figures come from `signoff sim signoff/ttd_stage8.toml stage8 --corner C`, and the startup figures from the startup bench, both on the same sources.
+The calibration settles at bias code 18 at tt, 58 at ss_1v7_0c and 8 at ff_1v9_85c. After calibration the stages are within 0.28 ns of n/8 of S8 at tt (stage errors -0.06, -0.15 and -0.28 ns for S1, S2 and S4) and within 0.56 ns at ff_1v9_85c. The stage8 figures come from `signoff sim signoff/ttd_stage8.toml stage8 --corner C` on the same sources.
 
 The drawn 8-unit stage measures 1580.8 x 69.45 um (109,800 um2), with 10.26 pF of extracted wiring in all, most of it between the supplies. Its picture is doc/ttd_stage8_layout.png, made by `make layout-picture`.
 
