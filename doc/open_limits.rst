@@ -128,7 +128,8 @@ from a shared bias chain of 4.1% current sigma. Attempt 2 reworked that chain
 to 1.18% current sigma (``signoff sim signoff/ttd.toml bias_chain --corner tt
 --samples 30``) and redesigned the sections. In the sign-off run of commit
 e47e548 at the typical code 18, sample 1 gives 5.83 ns at code 15 with a gain
-spread of 1.29 dB in the same draw, and samples 2 to 10 give 0.34 to 1.80 ns.
+spread of 1.29 dB in the same draw, and samples 2 to 18 give 0.23 to 2.33 ns (the run had not finished when
+this was written).
 The gain spread of sample 1 points at one section whose common mode or
 current moved with the draw. The next attempt reads that sample's section
 operating points and the section's offset against its 1.22 mV sigma budget.
