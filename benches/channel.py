@@ -21,18 +21,13 @@ STOP = 12.8e-6
 COSIM = ROOT / "build" / "ttd_cal_cosim.vvp"
 
 
-def fail(message):
-    print(f"channel: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
 # ----------------------------------------------------------------------
 # calibration and transients
 # ----------------------------------------------------------------------
 def transient_figures(plot, vdd):
     released, done = transient.calibration_times(plot, vdd)
     if done > CODE0_WINDOW[0] - 0.4e-6:
-        fail(f"calibration finished at {done * 1e6:.2f} us, too late for the code-0 window")
+        raise bench.BenchError(f"calibration finished at {done * 1e6:.2f} us, too late for the code-0 window")
     delay0 = transient.window_delay(plot, *CODE0_WINDOW)
     delay15 = transient.window_delay(plot, *CODE15_WINDOW)
     time_axis = readers.vector(plot, "time")
@@ -55,7 +50,7 @@ def sweep_deck(header, netlist, code):
 def main():
     header, netlist, work, vdd = bench.environment()
     if not COSIM.is_file():
-        fail(f"{COSIM} is missing; run make build")
+        raise bench.BenchError(f"{COSIM} is missing; run make build")
     started = time.time()
 
     deck = work / "transient.sp"

@@ -9,7 +9,6 @@ from ttd import readers
 
 CODES_FILE = Path(__file__).resolve().parents[1] / "benches" / "calibrated_codes.txt"
 
-# block of each noise source, from its instance path in the channel core
 # block of each noise source, from its instance path in the channel core; a
 # stage's sections and switches count together, because the drawn stage is flat
 BLOCKS = (
