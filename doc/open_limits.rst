@@ -120,6 +120,38 @@ at the calibration swing, not in the line. The latch bench and the
 calibration bench (``make calibration-mismatch``, which prints both pass codes)
 are the next runs to make there.
 
+A transient of the channel core alone, with the bias code held and the
+8-unit stage switched in (netlists of the clean-clone sign-off run of commit
+9e60825, deck not committed), gives the delay from the pins to the 8-unit
+stage output below. The code-0 path (B0 and the switch pair) measures 0.92 ns
+at tt and 0.75 ns at ff_1v9_85c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - Corner
+     - Bias code
+     - 20 mVpp on the line
+     - 200 mVpp on the line, zero crossing
+   * - tt
+     - 18
+     - 103.06 ns
+     - 103.58 ns
+   * - ff_1v9_85c
+     - 8
+     - 93.16 ns
+     - 93.50 ns
+
+At code 8 the fast corner's stage output therefore crosses zero 6.5 ns before
+the clock edge, so a latch sampling at that edge reads "short" and should
+clear the bit; yet the search keeps code 8. The fault is in the decision or
+its timing during the search (a trial that has not settled, or the decision
+registered against the wrong trial), not in the line's large-signal delay
+(0.34 ns). The next run saves the latch inputs, its clock, its decision and
+vtune through the search at ff_1v9_85c; that run was started and stopped
+unfinished when this session ran out of time.
+
 4 Delay error with mismatch
 ===========================
 
@@ -127,9 +159,32 @@ Attempt 1 is the first cut: 5.21 ns worst of 30 samples at tt against 5 ns,
 from a shared bias chain of 4.1% current sigma. Attempt 2 reworked that chain
 to 1.18% current sigma (``signoff sim signoff/ttd.toml bias_chain --corner tt
 --samples 30``) and redesigned the sections. In the sign-off run of commit
-e47e548 at the typical code 18, sample 1 gives 5.83 ns at code 15 with a gain
-spread of 1.29 dB in the same draw, and samples 2 to 18 give 0.23 to 2.33 ns (the run had not finished when
-this was written).
-The gain spread of sample 1 points at one section whose common mode or
-current moved with the draw. The next attempt reads that sample's section
-operating points and the section's offset against its 1.22 mV sigma budget.
+9e60825 in a clean clone, at the typical code 18, 2 of 30 samples are over
+5 ns: sample 27 gives 9.06 ns, its 8-unit stage 8.8 ns long with a gain
+spread of 3.02 dB, and sample 1 gives 5.83 ns, its 4-unit stage 4.8 ns long
+with 1.29 dB; the other 28 lie between 0.23 ns and 5 ns.
+Operating points of samples 1, 5 and 27 (the sign-off run's own mismatch
+netlists, with an op in place of the sweep) put the section outputs of the
+8-unit and 4-unit stages at a common mode of 1.12 to 1.39 V against 1.25 V
+nominal, in sample 5 (0.40 ns) as well. So a common-mode spread of this size
+does not by itself spoil a stage, but it leaves the loads and cascodes of one
+section in a draw short of headroom. The next attempt raises the gain of the
+section's common-mode loop against load mismatch (its sense pairs are 1/6 um
+devices on a quarter-unit tail into a diode) and checks the stage whose
+delay moved, section by section, in samples 1 and 27.
+
+5 CI wall time
+==============
+
+The issue's aim is CI under 60 minutes on 8 cores; the clean-clone run of
+commit 9e60825 took about 63. Its run folders show where the time goes: the
+30 mismatch samples take about 10 minutes each (16 operating points and
+sweeps), five at a time beside the three channel benches (22 to 23 minutes
+each), and thd and noise only start when the samples are done. A timing deck
+on the typical netlist of that run (not committed) gives 11.8 s for one
+operating point and 15.3 s for op and sweep of one code with the default
+solver, against 5.5 s and about 7 s with ``option klu`` in the control block:
+the sparse solver halves the operating points that dominate both the sweep
+and the mismatch samples. The sweep's frequency points cost little (about
+0.05 s each). Next: ``option klu`` in the channel, mismatch, thd and noise
+decks, with one run at tt to show that the figures do not move.

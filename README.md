@@ -15,7 +15,7 @@ bias reference (constant gm, start-up, VCM 1.25 V) -> DAC, buffers, followers
 
 ## 2 Results
 
-The table below gives the locked rows with the redesigned circuits. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The channel and mismatch rows come from `bash .ci/run` in a clean clone of commit e47e548 with an empty HOME on 2026-12-22, read from its run folders while it was still going: the channel bench at all three corners (26 to 29 minutes a corner on one thread) and the first 18 of the 30 mismatch samples. That run had not finished when these figures were written, so its wall time is not known here. The thd, noise, stability and bias_startup figures come from `signoff sim signoff/ttd.toml BENCH --corner C` on the same circuits, and the stage8 figures from `signoff sim signoff/ttd_stage8.toml stage8 --corner C`. Rows not yet met stand, with their reasons, in `signoff/pending`, and doc/open_limits.rst records the attempts on them.
+The table below gives the locked rows with the redesigned circuits. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The figures come from `bash .ci/run` in a clean clone of commit 9e60825 with an empty HOME on 2026-12-22 (SIGNOFF OPEN for ttd, SIGNOFF PASS for ttd_stage8, exit 0), which took about 63 minutes on 8 cores, 55 of them in the spec group (3281 s): the channel bench takes 22 to 23 minutes a corner on one thread and a mismatch sample about 10 minutes. The stage8 figures come from the same run (signoff/ttd_stage8.toml, bench stage8). That wall time is over the 60 minutes that CI is meant to stay under; see the next steps in doc/open_limits.rst. Rows not yet met stand, with their reasons, in `signoff/pending`, and doc/open_limits.rst records the attempts on them.
 
 | Row | Limit | tt | ss_1v7_0c | ff_1v9_85c | Status |
 |---|---|---|---|---|---|
@@ -26,8 +26,8 @@ The table below gives the locked rows with the redesigned circuits. The 8-unit s
 | gain_spread | 1.0 dB | 0.21 dB | 0.40 dB | 0.76 dB | met |
 | power (tt only) | 5 mW | 5.22 mW | 7.68 mW | 6.28 mW | pending |
 | thd | -36 dBc | -50.4 dBc | -51.0 dBc | -51.7 dBc | met |
-| noise | 600 uVrms | 575.9 uVrms | 611.4 uVrms | 600.7 uVrms | pending at ss_1v7_0c and ff_1v9_85c |
-| mismatch_delay (30 samples, tt only) | 5 ns | 5.83 ns in sample 1, 0.23 to 2.33 ns in samples 2 to 18 | | | pending |
+| noise | 600 uVrms | 575.9 uVrms | 611.9 uVrms | 600.7 uVrms | pending at ss_1v7_0c and ff_1v9_85c |
+| mismatch_delay (30 samples, tt only) | 5 ns | 9.06 ns in sample 27, 5.83 ns in sample 1, 0.23 to under 5 ns in the other 28 | | | pending |
 | latch_offset (30 samples, tt only) | 1 ns | latch unchanged from the first cut (0.70 ns) | | | met |
 | section_cmfb_stability | 60 deg | 63.8 deg | 65.3 deg | no value at code 63 | pending at ff_1v9_85c |
 | buffer_stability, buffer_cmfb_stability | 60 deg | 90.4, 76.9 deg | 90.3, 76.9 deg | no value (bench stops on the section loop) | pending at ff_1v9_85c |
