@@ -144,7 +144,7 @@ at tt and 0.75 ns at ff_1v9_85c.
      - 93.50 ns
 
 At code 8 the fast corner's stage output therefore crosses zero 6.5 ns before
-the clock edge, so a latch sampling at that edge reads "short" and should
+the clock source's edge (the latch clock's own insertion delay not counted), so a latch sampling at that edge reads "short" and should
 clear the bit; yet the search keeps code 8. The fault is in the decision or
 its timing during the search (a trial that has not settled, or the decision
 registered against the wrong trial), not in the line's large-signal delay
@@ -166,10 +166,12 @@ with 1.29 dB; the other 28 lie between 0.23 ns and 5 ns.
 Operating points of samples 1, 5 and 27 (the sign-off run's own mismatch
 netlists, with an op in place of the sweep) put the section outputs of the
 8-unit and 4-unit stages at a common mode of 1.12 to 1.39 V against 1.25 V
-nominal, in sample 5 (0.40 ns) as well. So a common-mode spread of this size
-does not by itself spoil a stage, but it leaves the loads and cascodes of one
-section in a draw short of headroom. The next attempt raises the gain of the
-section's common-mode loop against load mismatch (its sense pairs are 1/6 um
+nominal, in sample 5 (0.40 ns) as well. These operating points were taken at
+delay code 0 for samples 1 and 5 and at delay code 8 for sample 27. So a
+common-mode spread of this size does not by itself spoil a stage; whether it
+leaves the loads and cascodes of one section short of headroom in the failing
+draws was not checked. The next attempt raises the gain of the section's
+common-mode loop against load mismatch (its sense pairs are W/L 1/6 um
 devices on a quarter-unit tail into a diode) and checks the stage whose
 delay moved, section by section, in samples 1 and 27.
 
@@ -186,5 +188,5 @@ operating point and 15.3 s for op and sweep of one code with the default
 solver, against 5.5 s and about 7 s with ``option klu`` in the control block:
 the sparse solver halves the operating points that dominate both the sweep
 and the mismatch samples. The sweep's frequency points cost little (about
-0.05 s each). Next: ``option klu`` in the channel, mismatch, thd and noise
+0.1 s each: 35 more points took 3.3 s more). Next: ``option klu`` in the channel, mismatch, thd and noise
 decks, with one run at tt to show that the figures do not move.
