@@ -13,6 +13,8 @@ vsn   sn    0     dc 1.2 ac -0.5
 
 .control
 set num_threads=1
+* KLU halves the operating-point time against the default SPARSE (not for .noise)
+option klu
 set filetype=ascii
 set appendwrite
 op

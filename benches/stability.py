@@ -104,6 +104,8 @@ vss  vss 0   0
 
 .control
 set num_threads=1
+* KLU halves the operating-point time against the default SPARSE (not for .noise)
+option klu
 op
 ac dec 40 1e3 1e10
 let tv = -{back}/{forward}

@@ -14,6 +14,8 @@ vsn   sn    0     sin(1.2 -0.05 5meg)
 * ten settled periods after 1.2 us
 .control
 set num_threads=1
+* KLU halves the operating-point time against the default SPARSE (not for .noise)
+option klu
 set filetype=ascii
 tran 0.5n 3.2u 0 0.5n
 write thd.raw v(outp) v(outn)

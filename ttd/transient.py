@@ -55,6 +55,8 @@ xch   inp inn outp outn k3 k2 k1 k0 clk rst_n cal_done vdd vss ttd_channel
 
 .control
 set num_threads=1
+* KLU halves the operating-point time against the default SPARSE (not for .noise)
+option klu
 set filetype=ascii
 save {' '.join(probes)}
 tran 2n {stop:g} 0 2n
