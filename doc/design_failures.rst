@@ -176,3 +176,16 @@ the 24 ps/fF that B1 showed. The code-15 error at tt fell from 3.68 to
 An output strap added at the top of the section channel was drawn in the
 switch blocks too, where nothing joins it to the outputs, and LVS of the
 stage failed. The strap is now drawn in the sections alone.
+
+19 Fast-corner calibration stopping at code 8
+=============================================
+
+At ff_1v9_85c the calibration applies code 8, where the 8-unit stage is
+7.6 ns short, and the code-15 error is 16.99 ns. A transient of the
+search with the latch and its clock saved shows the decision at trial 8
+taken on a stage whose output common mode is still 115 mV high, 300 ns
+after the code fell from 16 to 8: the loads' bias (vpl) lags the tails,
+and the trims hold only a third of a unit against the loads' excess. The
+cause is in the section's common-mode loop, not in the latch or the
+logic; open limits, section 3, gives the runs. Not fixed yet: the loop
+needs more pull-down authority on a falling code and a faster load bias.

@@ -237,7 +237,7 @@ their commands; the README's table gives the rows of the final sign-off run.
      - Offset leg of 6 units and 2.2 uA units, so the locked corners sit at
        codes 5 to 57.
      - The step at ff_1v9_0c is coarser than 1.5% and ss_1v7_85c is not
-       reached (case C1 stays open; doc/open_limits.rst).
+       reached (case C1 stays open; see "Open limits and attempts").
    * - F12
      - A source-degenerated load sized at ss_1v7_0c has no headroom at
        ss_1v7_85c.

@@ -148,9 +148,83 @@ the clock source's edge (the latch clock's own insertion delay not counted), so 
 clear the bit; yet the search keeps code 8. The fault is in the decision or
 its timing during the search (a trial that has not settled, or the decision
 registered against the wrong trial), not in the line's large-signal delay
-(0.34 ns). The next run saves the latch inputs, its clock, its decision and
-vtune through the search at ff_1v9_85c; that run was started and stopped
-unfinished when this session ran out of time.
+(0.34 ns).
+
+That run is now made: the channel bench's own transient deck at ff_1v9_85c
+(netlists of ``signoff sim signoff/ttd.toml channel --corner ff_1v9_85c``
+from commit c3f35c6, deck not committed) with the 8-unit stage output, the
+latch clock, its outputs, the decision, the swap and vtune saved. At each
+latch clock edge of the search the 8-unit stage output and its common mode
+are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 22 24
+
+   * - Trial code
+     - Edge
+     - Stage output
+     - Common mode
+     - Decision
+   * - 32
+     - second
+     - -83.0 mV
+     - 1.239 V
+     - clear
+   * - 16
+     - second
+     - -44.4 mV
+     - 1.212 V
+     - clear
+   * - 8
+     - first
+     - +7.8 mV
+     - 1.700 V
+     - (unused)
+   * - 8
+     - second
+     - +65.6 mV
+     - 1.365 V
+     - keep
+   * - 12
+     - second
+     - -44.1 mV
+     - 1.259 V
+     - clear
+   * - 10
+     - second
+     - -34.6 mV
+     - 1.246 V
+     - clear
+   * - 9
+     - second
+     - -29.0 mV
+     - 1.259 V
+     - clear
+
+The second pass mirrors the first with the opposite sign, so both passes
+give 8. The latch and the logic do what they should: the decision at trial
+8 is wrong because the line has not settled. After the step from 16 to 8,
+which halves the current, the common mode of the stage output rises to
+1.70 V and is still 115 mV high at the sample, 300 ns after the step, while
+at the same code and a held bias the stage output crosses zero 6.5 ns early.
+
+A bench of three sections with the bias generator and the DAC, the code
+stepping from 16 to 8 at ff_1v9_85c (deck not committed), shows why. The
+tails follow vtune at once, but the loads follow vpl, which one vtune unit
+through a two-finger diode drives against the gates of 32 load fingers: the
+loads carry too much current for about 250 ns, and the common-mode trims can
+only take off the third of a unit that they carry at balance. The output
+common mode climbs to 1.72 V, comes back through 1.09 V at 350 ns after the
+step and is within 5 mV only after about 600 ns. Four times the diode leg
+(four vtune units into eight diode fingers) settles vpl within 3 mV in
+about 110 ns, but the common mode still reaches 1.66 V, rings, and is within 10 mV only
+about 410 ns after the step: the recovery is limited by the trims' standing
+current. The fix therefore lies in the common-mode loop's authority on a
+falling code (trims that can pull the outputs down by more than a third of
+a unit), together with a faster load bias; the two-cycle bit of the logic is
+kept, because a third cycle a bit would leave 500 ns, still short of the
+recovery, and push cal_time to its limit.
 
 4 Delay error with mismatch
 ===========================
