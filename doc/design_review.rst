@@ -178,7 +178,11 @@ their commands; the README's table gives the rows of the final sign-off run.
      - serious
      - Replica-fed load mirror and trims at the cascode sources.
      - section bench at codes 8 and 63: within -16.6 to +8.0 mV of VCM at
-       tt, ss_1v7_0c, ff_1v9_85c, ss_1v7_85c and ff_1v9_0c (schematic).
+       tt, ss_1v7_0c, ff_1v9_85c, ss_1v7_85c and ff_1v9_0c (schematic,
+       nominal). With mismatch not met: the section_cm bench (eight sections
+       in a row, 20 samples at tt, schematic) gives a sigma of 46 to 78 mV a
+       section and a loop transconductance of 24.7 uS an output (open
+       limits, section 4).
    * - F3
      - Cascoded loads give 31% of section noise, 2% mismatch and no
        headroom at ss.
@@ -207,7 +211,10 @@ their commands; the README's table gives the rows of the final sign-off run.
        sized for settling.
      - logic testbench: no trial sampled less than 300 ns after it was
        applied (pytest); vtune_step bench: 107 ns at ff_1v9_0c and 101 ns at
-       tt for a 32-code step (met).
+       tt for a 32-code step (met). vtune settles, but the sections do not:
+       after the code falls from 16 to 8 at ff_1v9_85c their output common
+       mode takes about 600 ns to come within 5 mV, and the calibration
+       keeps code 8 there (open limits, section 3), not met.
    * - F7
      - Power 5.08 mW at ss_1v7_0c and 7.53 mW at ff_1v9_85c.
      - minor

@@ -249,6 +249,56 @@ common-mode loop against load mismatch (its sense pairs are W/L 1/6 um
 devices on a quarter-unit tail into a diode) and checks the stage whose
 delay moved, section by section, in samples 1 and 27.
 
+Attempt 3 looked at the section's common-mode loop with a bench of its own,
+``signoff sim signoff/ttd.toml section_cm --corner tt --samples 20``: eight
+sections in a row, as in the 8-unit stage, on the shared bias at code 18,
+printing each output's common-mode error against vcm and the loop's
+transconductance (a 1 uA probe into each output of the fourth section).
+Nominally the outputs sit 18 to 20 mV above vcm and the loop gives
+24.7 uS an output. With mismatch the per-section error has a sigma of 46 to
+78 mV and the worst section of a chain lies 73 to 189 mV from vcm (20
+samples, transconductance 15.6 to 25.8 uS), against the plan's 20 mV. The
+loads carry 7.5 units (about 45 uA at tt) set by a one-unit reference leg
+(a W/L 2/1 um device into a two-finger diode), so a 1% error in that leg
+moves the common mode by about 18 mV.
+
+The trial changed the reference leg alone, in a copy of the repository
+(not committed), with the same bench and draws of the same count:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Reference leg
+     - Sigma a section
+     - Worst of a chain
+     - Extra power at tt
+   * - 1 unit, 2 diode fingers (present)
+     - 46 to 78 mV
+     - 73 to 189 mV
+     - none
+   * - 2 units, 4 diode fingers
+     - 37 to 49 mV
+     - 50 to 114 mV
+     - 0.16 mW
+   * - 4 units, 8 diode fingers
+     - 22 to 37 mV
+     - 38 to 99 mV
+     - 0.49 mW
+
+The reference leg is the largest single term, but even four units leave
+the loop 2 to 5 times short of the plan and cost 0.49 mW against a power
+row already 0.22 mW over, so the change was not taken into the circuit and
+the channel's mismatch run was not repeated with it. The transconductance
+of the loop is what is short: a sense pair of W/L 1/6 um on a quarter-unit
+tail into a diode gives about 25 uS against a 45 uA load. Meeting the row
+with margin needs a common-mode loop of about eight times that
+transconductance (wider sense devices in weak inversion on a larger tail,
+and a larger trim-to-diode ratio), checked for stability at every corner
+and code; the same loop decides the fast corner's calibration (section 3).
+The row stays at its best figure, 2 of 30 samples over 5 ns (worst
+9.06 ns), from the sign-off run of commit 9e60825.
+
 5 CI wall time
 ==============
 
