@@ -77,8 +77,10 @@ The findings below are listed in the order they were raised.
      - serious
      - Two searches, the second with B0 inverted, codes averaged.
      - Calibration with mismatch: ``make calibration-mismatch`` runs the
-       calibration and the code delays in one ngspice session (benches/calibration.py);
-       its runs are not made yet, listed as pending.
+       calibration and the code delays in one ngspice session (benches/calibration.py).
+       22 of its 50 samples ran: 3 of 10 over 5 ns at tt (worst 10.41 ns,
+       passes up to 18 codes apart), 10 of 10 over at ff_1v9_0c; not met,
+       listed as pending (open limits, section 6).
    * - R8
      - Calibration can start inside the bias start-up window, and a wrong
        first bit is not recovered.
@@ -129,9 +131,9 @@ cases below.
      - stage8 bench at the crossings (``make crossings``): the 8-unit stage
        reaches 100 ns at codes 6 to 58 at all five crossings, with its gain
        match 0.09 to 0.51 dB. ss_1v7_85c at code 58 leaves about 5 codes, less
-       than three sigma of the 8-unit stage's offset, and calibration with
-       mismatch has not been run to its end (listed as review:C1 and
-       calibration_mismatch in signoff/pending).
+       than three sigma of the 8-unit stage's offset, and in the calibration
+       with mismatch both ss_1v7_85c samples that ran end a pass at code 63
+       (listed as review:C1 and calibration_mismatch in signoff/pending).
    * - C2
      - The mean of two codes one apart is a half, and rounding it down
        leaves the 8-unit delay up to 1.5 steps long, 5.7 ns at code 15 at

@@ -293,24 +293,215 @@ the channel's mismatch run was not repeated with it. The transconductance
 of the loop is what is short: a sense pair of W/L 1/6 um on a quarter-unit
 tail into a diode gives about 25 uS against a 45 uA load. Meeting the row
 with margin needs a common-mode loop of about eight times that
-transconductance (wider sense devices in weak inversion on a larger tail,
-and a larger trim-to-diode ratio), checked for stability at every corner
-and code; the same loop decides the fast corner's calibration (section 3).
+transconductance, checked for stability at every corner and code; the same
+loop decides the fast corner's calibration (section 3). With the diode
+carrying the sense pairs' reference current and the trims mirroring it,
+the loop's transconductance an output comes to about (gm/Id of a sense
+device) times the trims' standing current over four, whatever the sense
+tail: 9.6 /V and 8 uA give 19 uS, near the 24.7 uS measured. The lever is
+therefore the trims' standing current (a third of a unit a node now, which
+is also all the pull-down the loop has on a falling code) and the sense
+devices' gm/Id (now W/L 1/6 um in strong inversion), not a larger sense
+tail. Trims in strong inversion keep their noise down, but they pull vpb,
+the sense devices' drain, lower at ss_1v7_0c; that headroom decides the
+next cut.
 The row stays at its best figure, 2 of 30 samples over 5 ns (worst
 9.06 ns), from the sign-off run of commit 9e60825.
 
 5 CI wall time
 ==============
 
-The issue's aim is CI under 60 minutes on 8 cores; the clean-clone run of
-commit 9e60825 took about 63. Its run folders show where the time goes: the
-30 mismatch samples take about 10 minutes each (16 operating points and
+The aim is CI under 60 minutes on 8 cores; the clean-clone run of commit
+9e60825 took about 63. Its run folders show where the time goes: the 30
+mismatch samples take about 10 minutes each (16 operating points and
 sweeps), five at a time beside the three channel benches (22 to 23 minutes
 each), and thd and noise only start when the samples are done. A timing deck
-on the typical netlist of that run (not committed) gives 11.8 s for one
-operating point and 15.3 s for op and sweep of one code with the default
-solver, against 5.5 s and about 7 s with ``option klu`` in the control block:
-the sparse solver halves the operating points that dominate both the sweep
-and the mismatch samples. The sweep's frequency points cost little (about
-0.1 s each: 35 more points took 3.3 s more). Next: ``option klu`` in the channel, mismatch, thd and noise
-decks, with one run at tt to show that the figures do not move.
+on the fast-corner netlist of ``signoff sim signoff/ttd.toml channel
+--corner ff_1v9_85c`` at code 8 (not committed) gives 27.2 s for the
+operating point and 52.8 s for op and a 70-point sweep with ngspice's
+default solver (it prints 'Using SPARSE 1.3'), against 11.6 s and 24.5 s
+with ``option klu`` in the control block, with the same node voltages. The
+channel transient, the code sweep, the THD transient and the stability
+decks now set ``option klu``; the noise deck keeps SPARSE, which its .noise
+needs. ``signoff sim signoff/ttd.toml channel --corner tt`` with KLU gives
+the same figures as the sign-off run of commit 9e60825 (code 18, code-15
+error 1.1058 ns, worst code error 0.3802 ns, gain spread 0.2075 dB, power
+5.2179 mW), and ``signoff sim signoff/ttd.toml mismatch --corner tt
+--samples 2`` gives sample 1 as before (5.8306 ns, 1.2932 dB), in 8 minutes
+against more than 17 with SPARSE on the same loaded machine.
+
+Each ngspice run of the whole channel holds about 2.4 GB, and the machine
+has 23 GB: a clean-clone CI run started beside five calibration runs of the
+next section was killed by memory (ngspice exit -9 in every channel,
+mismatch and thd run) and is not a result. CI must run alone.
+
+6 Calibration with mismatch
+===========================
+
+``make calibration-mismatch`` (``signoff run design/calibration.toml --only
+spec``, here with ``-j 5``) calibrates each mismatch draw with the latch and
+the logic acting and then holds codes 0, 8, 4, 2 and 1 in the same ngspice
+session, so that the calibration and the delays share one draw. It ran on
+commit c3f35c6 with ``option klu`` in the transient deck (the change of
+section 5) in a copy of the repository. Of its 50 samples, 28 were killed
+by memory (ngspice exit -9) when a CI run was started beside it: samples 11
+to 30 at tt and 1 to 6, 8 and 9 at ss_1v7_85c gave no value and are not
+counted. The 22 that ran are below; the error is the worst of the 16 codes
+(code 15 in all but one), against 5 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 17 17 16 20
+
+   * - Corner
+     - Sample
+     - First pass
+     - Second pass
+     - Applied
+     - Worst code error
+   * - tt
+     - 1
+     - 34
+     - 16
+     - 25
+     - 10.41 ns
+   * - tt
+     - 2
+     - 23
+     - 16
+     - 20
+     - 2.53 ns
+   * - tt
+     - 3
+     - 20
+     - 18
+     - 19
+     - 0.53 ns
+   * - tt
+     - 4
+     - 27
+     - 16
+     - 22
+     - 7.59 ns
+   * - tt
+     - 5
+     - 23
+     - 16
+     - 20
+     - 3.95 ns
+   * - tt
+     - 6
+     - 20
+     - 17
+     - 19
+     - 0.72 ns
+   * - tt
+     - 7
+     - 17
+     - 23
+     - 20
+     - 2.52 ns
+   * - tt
+     - 8
+     - 25
+     - 16
+     - 21
+     - 4.56 ns
+   * - tt
+     - 9
+     - 16
+     - 29
+     - 23
+     - 7.71 ns
+   * - tt
+     - 10
+     - 17
+     - 21
+     - 19
+     - 0.91 ns
+   * - ss_1v7_85c
+     - 7
+     - 52
+     - 63
+     - 58
+     - 5.01 ns
+   * - ss_1v7_85c
+     - 10
+     - 50
+     - 63
+     - 57
+     - 0.81 ns
+   * - ff_1v9_0c
+     - 1
+     - 16
+     - 5
+     - 11
+     - 22.73 ns
+   * - ff_1v9_0c
+     - 2
+     - 8
+     - 0
+     - 4
+     - 23.20 ns
+   * - ff_1v9_0c
+     - 3
+     - 16
+     - 16
+     - 16
+     - 39.48 ns
+   * - ff_1v9_0c
+     - 4
+     - 8
+     - 0
+     - 4
+     - 18.60 ns
+   * - ff_1v9_0c
+     - 5
+     - 8
+     - 8
+     - 8
+     - 12.02 ns
+   * - ff_1v9_0c
+     - 6
+     - 8
+     - 8
+     - 8
+     - 10.86 ns
+   * - ff_1v9_0c
+     - 7
+     - 5
+     - 16
+     - 11
+     - 24.86 ns
+   * - ff_1v9_0c
+     - 8
+     - 16
+     - 0
+     - 8
+     - 9.16 ns
+   * - ff_1v9_0c
+     - 9
+     - 16
+     - 16
+     - 16
+     - 38.85 ns
+   * - ff_1v9_0c
+     - 10
+     - 5
+     - 16
+     - 11
+     - 25.06 ns
+
+At tt, 3 of the 10 samples are over 5 ns (7.59 to 10.41 ns), and the two
+passes differ by up to 18 codes. Six of the 20 passes end at exactly 16,
+the trial that follows the fall from 32, and at ff_1v9_0c the passes end at
+16, 8, 5 or 0, the trials that follow a fall. This points at the fault of
+section 3, a trial sampled before the sections' common mode has recovered
+from the fall (seen with saved nodes at ff_1v9_85c, not checked so at tt or
+ff_1v9_0c). Every ff_1v9_0c sample is over
+5 ns (9.16 to 39.48 ns). At ss_1v7_85c the second pass of both samples
+ends at 63, the top of the DAC: case C1 of the design review, a pass driven
+off the end of the span by the line offset, is seen in both draws that ran.
+Both failures lead back to the section's common-mode loop (sections 3 and
+4); the rows of design/calibration.toml stay failed, and the run is
+recorded here, not gated.
