@@ -305,6 +305,23 @@ devices' gm/Id (now W/L 1/6 um in strong inversion), not a larger sense
 tail. Trims in strong inversion keep their noise down, but they pull vpb,
 the sense devices' drain, lower at ss_1v7_0c; that headroom decides the
 next cut.
+
+A first trial of that cut, in a copy of the repository (not committed),
+with the same benches at tt: 14 load fingers a side in place of 15 (the
+trims then hold about 0.56 of a unit a node), the trim diode at W 3.8 um in
+place of 7.5 um to re-centre the common mode, and sense devices of W/L
+3/2 um in place of 1/6 um. ``section_cm`` gives 76.4 uS an output and
+-3.9 mV nominally, and with 20 samples a sigma of 17 to 28 mV a section and
+a worst section of 30 to 59 mV (from 46 to 78 and 73 to 189 mV). The
+three-section step bench of section 3 at ff_1v9_85c still sees the common
+mode reach 1.70 V after the fall from 16 to 8 and stay more than 10 mV
+from its final value until 440 ns later (the present section: 1.72 V and
+580 ns); with the four-unit load reference added it peaks at 1.60 V and
+stays more than 10 mV off until 315 ns and more than 5 mV off until 385 ns
+after the fall, still past the 300 ns a trial has.
+Neither trial has been run for headroom at ss_1v7_0c, loop stability,
+noise or power, nor drawn; they set the direction of the next cut, not a
+figure of the row.
 The row stays at its best figure, 2 of 30 samples over 5 ns (worst
 9.06 ns), from the sign-off run of commit 9e60825.
 
