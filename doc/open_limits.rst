@@ -347,6 +347,16 @@ error 1.1058 ns, worst code error 0.3802 ns, gain spread 0.2075 dB, power
 --samples 2`` gives sample 1 as before (5.8306 ns, 1.2932 dB), in 8 minutes
 against more than 17 with SPARSE on the same loaded machine.
 
+The clean-clone CI run of commit 1314302 (53.5 minutes) showed a cost of
+that change at ss_1v7_0c: every operating point of the channel's code sweep
+fell back from dynamic to true gmin stepping under KLU, the sweep did 12 of
+its 16 codes in 15 minutes, and the channel bench there hit its 30-minute
+time-out, so its rows gave no value in that run. A run with the sweep back
+on SPARSE (commit ddb63bd, stopped) was slower still: 1.6 minutes a code at
+tt and at ss_1v7_0c on the loaded machine, against about 34 s with KLU at
+tt. The sweep therefore keeps KLU, and the channel bench's time-out is 45
+minutes; the tt and ff_1v9_85c channel benches took 22.1 and 20.2 minutes.
+
 Each ngspice run of the whole channel holds about 2.4 GB, and the machine
 has 23 GB: a clean-clone CI run started beside five calibration runs of the
 next section was killed by memory (ngspice exit -9 in every channel,
