@@ -352,10 +352,14 @@ that change at ss_1v7_0c: every operating point of the channel's code sweep
 fell back from dynamic to true gmin stepping under KLU, the sweep did 12 of
 its 16 codes in 15 minutes, and the channel bench there hit its 30-minute
 time-out, so its rows gave no value in that run. A run with the sweep back
-on SPARSE (commit ddb63bd, stopped) was slower still: 1.6 minutes a code at
+on SPARSE (not kept, stopped) was slower still: 1.6 minutes a code at
 tt and at ss_1v7_0c on the loaded machine, against about 34 s with KLU at
 tt. The sweep therefore keeps KLU, and the channel bench's time-out is 45
 minutes; the tt and ff_1v9_85c channel benches took 22.1 and 20.2 minutes.
+The clean-clone CI run of commit c18454c, alone on the machine, was green in
+62 minutes (spec group 3168 s), with the channel bench at 22.5, 32.0 and
+20.3 minutes at tt, ss_1v7_0c and ff_1v9_85c: still 2 minutes over the aim.
+The mismatch samples and the ss_1v7_0c sweep are what is left to shorten.
 
 Each ngspice run of the whole channel holds about 2.4 GB, and the machine
 has 23 GB: a clean-clone CI run started beside five calibration runs of the

@@ -15,7 +15,7 @@ bias reference (constant gm, start-up, VCM 1.25 V) -> DAC, buffers, followers
 
 ## 2 Results
 
-The table below gives the locked rows with the redesigned circuits. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The figures come from `bash .ci/run` in a clean clone of commit 9e60825 with an empty HOME on 2026-12-22 (SIGNOFF OPEN for ttd, SIGNOFF PASS for ttd_stage8, exit 0), which took about 63 minutes on 8 cores, 55 of them in the spec group (3281 s): the channel bench takes 22 to 23 minutes a corner on one thread and a mismatch sample about 10 minutes. The stage8 figures come from the same run (signoff/ttd_stage8.toml, bench stage8). That wall time is over the 60 minutes that CI is meant to stay under; see the next steps in "Open limits and attempts" (doc/). Rows not yet met stand, with their reasons, in `signoff/pending`, and "Open limits and attempts" (doc/) records the attempts on them, the calibration with mismatch (22 of 50 samples run: 3 of 10 over 5 ns at tt, all 10 over at ff_1v9_0c) and the fast-corner calibration fault, both traced to the section's common-mode loop.
+The table below gives the locked rows with the redesigned circuits. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The figures come from `bash .ci/run` in a clean clone of commit c18454c with an empty HOME on 2026-12-22 (SIGNOFF OPEN for ttd, SIGNOFF PASS for ttd_stage8, exit 0), which took 62 minutes on 8 cores, 53 of them in the spec group (3168 s); they equal those of the earlier run of commit 9e60825, whose circuits are the same. The channel bench took 22.5, 32.0 and 20.3 minutes at tt, ss_1v7_0c and ff_1v9_85c on one thread each, and KLU (in the transient, sweep, THD and stability decks) halves a mismatch sample to about 8 minutes. The stage8 figures come from the same run (signoff/ttd_stage8.toml, bench stage8). That wall time is still over the 60 minutes that CI is meant to stay under, by 2; see "Open limits and attempts" (doc/), section 5. Rows not yet met stand, with their reasons, in `signoff/pending`, and "Open limits and attempts" (doc/) records the attempts on them, the calibration with mismatch (22 of 50 samples run: 3 of 10 over 5 ns at tt, all 10 over at ff_1v9_0c) and the fast-corner calibration fault, both traced to the section's common-mode loop.
 
 | Row | Limit | tt | ss_1v7_0c | ff_1v9_85c | Status |
 |---|---|---|---|---|---|
