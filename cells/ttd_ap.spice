@@ -62,7 +62,7 @@ xc2a     outp   vcasn  d2a   vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5  ad=0.5
 xc2b     outn   vcasn  d2b   vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5  ad=0.58   as=1.16   pd=4.29   ps=8.58
 
 * cascoded loads and their bias
-xla_0    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=1.305  pd=18.58  ps=9.29    $ 15 fingers a side, 7.5 units; L=3 for matching, Vdsat near 0.2 V at ss_1v7_85c code 63
+xla_0    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29      $ 12 fingers a side, 6 units; L=3 for matching, Vdsat near 0.2 V at ss_1v7_85c code 63
 xla_1    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
 xla_2    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
 xla_3    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
@@ -74,9 +74,6 @@ xla_8    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.3
 xla_9    pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
 xla_10   pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
 xla_11   pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
-xla_12   pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
-xla_13   pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
-xla_14   pa     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
 xqa_0    outp   vcasp  pa    vdd  sky130_fd_pr__pfet_01v8  w=8.4   l=0.5  ad=1.218  as=2.436  pd=8.69   ps=17.38   $ wide, low Vdsat for the stack headroom
 xqa_1    outp   vcasp  pa    vdd  sky130_fd_pr__pfet_01v8  w=8.4   l=0.5  ad=1.218  as=1.218  pd=8.69   ps=8.69
 xqa_2    outp   vcasp  pa    vdd  sky130_fd_pr__pfet_01v8  w=8.4   l=0.5  ad=1.218  as=1.218  pd=8.69   ps=8.69
@@ -87,7 +84,7 @@ xqa_6    outp   vcasp  pa    vdd  sky130_fd_pr__pfet_01v8  w=8.4   l=0.5  ad=1.2
 xqa_7    outp   vcasp  pa    vdd  sky130_fd_pr__pfet_01v8  w=8.4   l=0.5  ad=1.218  as=1.218  pd=8.69   ps=8.69
 xqa_8    outp   vcasp  pa    vdd  sky130_fd_pr__pfet_01v8  w=8.4   l=0.5  ad=1.218  as=1.218  pd=8.69   ps=8.69
 xqa_9    outp   vcasp  pa    vdd  sky130_fd_pr__pfet_01v8  w=8.4   l=0.5  ad=1.218  as=2.436  pd=8.69   ps=17.38
-xlb_0    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29    $ matched to the a side
+xlb_0    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29      $ matched to the a side
 xlb_1    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
 xlb_2    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
 xlb_3    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
@@ -99,9 +96,6 @@ xlb_8    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.3
 xlb_9    pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
 xlb_10   pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
 xlb_11   pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
-xlb_12   pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
-xlb_13   pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
-xlb_14   pb     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=1.305  pd=18.58  ps=9.29
 xqb_0    outn   vcasp  pb    vdd  sky130_fd_pr__pfet_01v8  w=8.4   l=0.5  ad=1.218  as=2.436  pd=8.69   ps=17.38   $ matched to xqa
 xqb_1    outn   vcasp  pb    vdd  sky130_fd_pr__pfet_01v8  w=8.4   l=0.5  ad=1.218  as=1.218  pd=8.69   ps=8.69
 xqb_2    outn   vcasp  pb    vdd  sky130_fd_pr__pfet_01v8  w=8.4   l=0.5  ad=1.218  as=1.218  pd=8.69   ps=8.69
@@ -112,9 +106,9 @@ xqb_6    outn   vcasp  pb    vdd  sky130_fd_pr__pfet_01v8  w=8.4   l=0.5  ad=1.2
 xqb_7    outn   vcasp  pb    vdd  sky130_fd_pr__pfet_01v8  w=8.4   l=0.5  ad=1.218  as=1.218  pd=8.69   ps=8.69
 xqb_8    outn   vcasp  pb    vdd  sky130_fd_pr__pfet_01v8  w=8.4   l=0.5  ad=1.218  as=1.218  pd=8.69   ps=8.69
 xqb_9    outn   vcasp  pb    vdd  sky130_fd_pr__pfet_01v8  w=8.4   l=0.5  ad=1.218  as=2.436  pd=8.69   ps=17.38
-xld_0    pd     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29    $ diode, two load fingers on one vtune unit
-xld_1    pd     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=1.305  as=1.305  pd=9.29   ps=9.29
-xqd_0    vpl    vcasp  pd    vdd  sky130_fd_pr__pfet_01v8  w=5.6   l=0.5  ad=0.812  as=1.624  pd=5.89   ps=11.78   $ cascode in the diode leg, so the diode sees the loads' Vds
+xld_0    pd     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=1.305  pd=18.58  ps=9.29    $ diode, two load fingers on one vtune unit; with the trims' pull-down, the outputs settle within 10 mV 200 ns after a code step
+xld_1    pd     vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=9     l=3    ad=2.61   as=1.305  pd=18.58  ps=9.29
+xqd_0    vpl    vcasp  pd    vdd  sky130_fd_pr__pfet_01v8  w=5.6   l=0.5  ad=0.812  as=1.624  pd=5.89   ps=11.78     $ cascode in the diode leg, so the diode sees the loads' Vds
 xqd_1    vpl    vcasp  pd    vdd  sky130_fd_pr__pfet_01v8  w=5.6   l=0.5  ad=0.812  as=1.624  pd=5.89   ps=11.78
 xml      vpl    vcm    nl    vss  sky130_fd_pr__nfet_01v8  w=2.25  l=1.2  ad=0.6525 as=0.6525 pd=5.08   ps=5.08    $ quarter-density copy of a load pair device on vcm, holds xtl's Vds near the tails'
 xtl      nl     vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.29   pd=4.58   ps=2.29    $ one vtune unit feeds the load mirror
@@ -122,38 +116,34 @@ xpp      vcasp  vcasp  vdd   vdd  sky130_fd_pr__pfet_01v8  w=3.8   l=4    ad=1.1
 xnp      vcasp  vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ half unit
 
 * common-mode trim
-xk1a_0   d1a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=1.74   pd=6.29   ps=12.58   $ trim, near a third of a unit at balance; wide for a high vpb
-xk1a_1   d1a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
-xk1a_2   d1a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
-xk1a_3   d1a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=1.74   pd=6.29   ps=12.58
-xk1b_0   d1b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
-xk1b_1   d1b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
-xk1b_2   d1b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
-xk1b_3   d1b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
-xk2a_0   d2a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
-xk2a_1   d2a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
-xk2a_2   d2a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
-xk2a_3   d2a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
-xk2b_0   d2b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
-xk2b_1   d2b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
-xk2b_2   d2b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
-xk2b_3   d2b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=1.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
-xpd_0    vpb    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=7.5   l=1.5  ad=1.0875 as=2.175  pd=7.79   ps=15.58   $ trim diode, 15/24 of a trim, centres the common mode
-xpd_1    vpb    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=7.5   l=1.5  ad=1.0875 as=2.175  pd=7.79   ps=15.58
-xs1      vdd    outp   cms1  vss  sky130_fd_pr__nfet_01v8  w=1     l=6    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ long, so cms sits low enough for xs2 at ss_1v7_0c
-xs2      vpb    vcm    cms1  vss  sky130_fd_pr__nfet_01v8  w=1     l=6    ad=0.145  as=0.29   pd=1.29   ps=2.58    $ reference side
-xs3      vdd    outn   cms2  vss  sky130_fd_pr__nfet_01v8  w=1     l=6    ad=0.29   as=0.29   pd=2.58   ps=2.58
-xs4      vpb    vcm    cms2  vss  sky130_fd_pr__nfet_01v8  w=1     l=6    ad=0.145  as=0.29   pd=1.29   ps=2.58
-xts1_0   cms1   vtune  ts1_1 vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.29   pd=4.58   ps=2.29    $ quarter unit, four units in series
-xts1_1   ts1_1  vtune  ts1_2 vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.29   as=0.29   pd=2.29   ps=2.29
-xts1_2   ts1_2  vtune  ts1_3 vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.29   as=0.29   pd=2.29   ps=2.29
-xts1_3   ts1_3  vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.29   as=0.29   pd=2.29   ps=2.29
+xk1a_0   d1a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29     $ trim, one unit at balance, so it can pull a falling code's excess load current down; W/L 12 keeps vpb high for xs2 at ss_1v7_0c, small area keeps the vpb pole fast
+xk1a_1   d1a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xk1a_2   d1a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xk1a_3   d1a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xk1b_0   d1b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xk1b_1   d1b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xk1b_2   d1b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xk1b_3   d1b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xk2a_0   d2a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xk2a_1   d2a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xk2a_2   d2a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xk2a_3   d2a    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xk2b_0   d2b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xk2b_1   d2b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xk2b_2   d2b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xk2b_3   d2b    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5  ad=0.87   as=0.87   pd=6.29   ps=6.29
+xpd_0    vpb    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=4.6   l=0.5  ad=0.667  as=1.334  pd=4.89   ps=9.78     $ trim diode, 9.2/24 of a node's trims against the sense pairs' half unit, centres the common mode
+xpd_1    vpb    vpb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=4.6   l=0.5  ad=0.667  as=1.334  pd=4.89   ps=9.78
+xs1      vdd    outp   cms1  vss  sky130_fd_pr__nfet_01v8  w=2     l=3    ad=0.58   as=0.58   pd=4.58   ps=4.58      $ near weak inversion for gm; long enough that cms sits low for xs2 at ss_1v7_0c
+xs2      vpb    vcm    cms1  vss  sky130_fd_pr__nfet_01v8  w=2     l=3    ad=0.29   as=0.58   pd=2.29   ps=4.58      $ reference side
+xs3      vdd    outn   cms2  vss  sky130_fd_pr__nfet_01v8  w=2     l=3    ad=0.58   as=0.58   pd=4.58   ps=4.58
+xs4      vpb    vcm    cms2  vss  sky130_fd_pr__nfet_01v8  w=2     l=3    ad=0.29   as=0.58   pd=2.29   ps=4.58
+xts1_0   cms1   vtune  ts1_1 vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.29   pd=4.58   ps=2.29      $ half unit, two units in series
+xts1_1   ts1_1  vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.29   as=0.29   pd=2.29   ps=2.29
 xts2_0   cms2   vtune  ts2_1 vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.58   as=0.29   pd=4.58   ps=2.29
-xts2_1   ts2_1  vtune  ts2_2 vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.29   as=0.29   pd=2.29   ps=2.29
-xts2_2   ts2_2  vtune  ts2_3 vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.29   as=0.29   pd=2.29   ps=2.29
-xts2_3   ts2_3  vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.29   as=0.29   pd=2.29   ps=2.29
+xts2_1   ts2_1  vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.29   as=0.29   pd=2.29   ps=2.29
 xcma  outp  vpb    sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ common mode through capacitors to the trims, phase margin at low codes
-xcmb  outn  vpb    sky130_fd_pr__cap_mim_m3_1 w=5 l=5 
+xcmb  outn  vpb    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * feedforward followers and capacitors
 xf1a_0   vdd    inn    fa    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58    $ copy of the opposite input, gain a near 0.83

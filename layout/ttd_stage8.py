@@ -49,16 +49,15 @@ def between(drains, source):
     return [net for drain in drains for net in (drain, source)][:-1]
 
 
-# loads: common centroid about the diode leg, a and b swapped in the mirror half
-LOAD_HALF    = ["pb", "pa", "pb", "pa", "pb", "pa", "pb"]
-LOAD_MIRROR  = [{"pa": "pb", "pb": "pa"}[net] for net in LOAD_HALF[::-1]]
-LOAD_COLUMNS = between(["pa"] + LOAD_HALF + ["pd"] + LOAD_MIRROR + ["pb"], "vdd")
+# loads: common centroid, the halves mirrored, the diode's two fingers at the ends
+LOAD_HALF    = ["pa", "pb", "pb", "pa", "pa", "pb"]
+LOAD_COLUMNS = between(["pd"] + LOAD_HALF + LOAD_HALF[::-1] + ["pd"], "vdd")
 TRIM_DRAINS  = ["d1a", "d1b", "d2a", "d2b"]
 TRIM_COLUMNS = ["vdd"] + between(TRIM_DRAINS + TRIM_DRAINS[::-1], "vdd") + ["vdd"]
 SERIES_1     = ["s1a"] + [f"q1a{index}" for index in range(1, 8)] + ["vss"] + \
                [f"q1b{index}" for index in range(7, 0, -1)] + ["s1b"]
-SERIES_S     = ["cms1", "ts1_1", "ts1_2", "ts1_3", "vss", "ts2_3", "ts2_2", "ts2_1", "cms2"]
-LOCAL        = set(SERIES_1[1:8] + SERIES_1[9:16] + SERIES_S[1:4] + SERIES_S[5:8])
+SERIES_S     = ["cms1", "ts1_1", "vss", "ts2_1", "cms2"]
+LOCAL        = set(SERIES_1[1:8] + SERIES_1[9:16] + SERIES_S[1:2] + SERIES_S[3:4])
 
 AP_LOWER_IN = [
     ("xm1",  "n", 2.32, 1.2,  ["s1a", "d1a", "s1a"], "inp"),
@@ -80,9 +79,9 @@ AP_LOWER_OUT = [
     ("xml",  "n", 2.25, 1.2,  ["nl", "vpl"], "vcm"),
     ("xn2",  "n", 1.0,  5.0,  ["vss", "n1"], "n1"),
     ("xn1",  "n", 1.0,  0.5,  ["n1", "vcasn"], "vcasn"),
-    ("xs24", "n", 1.0,  6.0,  ["cms1", "vpb", "cms2"], "vcm"),
-    ("xs1",  "n", 1.0,  6.0,  ["vdd", "cms1"], "outp"),
-    ("xs3",  "n", 1.0,  6.0,  ["cms2", "vdd"], "outn"),
+    ("xs24", "n", 2.0,  3.0,  ["cms1", "vpb", "cms2"], "vcm"),
+    ("xs1",  "n", 2.0,  3.0,  ["vdd", "cms1"], "outp"),
+    ("xs3",  "n", 2.0,  3.0,  ["cms2", "vdd"], "outn"),
     ("xm2",  "n", 2.25, 1.2,  ["s2a", "d2a", "s2a"], "outp"),
     ("xm2",  "n", 2.25, 1.2,  ["s2b", "d2b", "s2b"], "outn"),
     ("xm2",  "n", 2.25, 1.2,  ["s2b", "d2b", "s2b"], "outn"),
@@ -93,8 +92,8 @@ AP_LOWER_OUT = [
 AP_UPPER_P = [
     ("xpn",  "p", 4.0,  2.0,  ["vcasn", "vdd"], "vpl"),
     ("xpp",  "p", 3.8,  4.0,  ["vdd", "vcasp"], "vcasp"),
-    ("xpd",  "p", 7.5,  1.5,  ["vdd", "vpb", "vdd"], "vpb"),
-    ("xk",   "p", 6.0,  1.5,  TRIM_COLUMNS, "vpb"),
+    ("xpd",  "p", 4.6,  0.5,  ["vdd", "vpb", "vdd"], "vpb"),
+    ("xk",   "p", 6.0,  0.5,  TRIM_COLUMNS, "vpb"),
     ("xqd",  "p", 5.6,  0.5,  ["pd", "vpl", "pd"], "vcasp"),
     ("xl",   "p", 9.0,  3.0,  LOAD_COLUMNS, "vpl"),
     ("xq",   "p", 8.4,  0.5,  ["pa", "outp", "pa", "outp", "pa", "outp"], "vcasp"),
