@@ -194,20 +194,23 @@ a whole unit a node at balance and can take off a falling code's excess
 load current; the trims become W/L 6/0.5 um, which keeps vpb high at
 ss_1v7_0c and puts the pole at vpb far out; the sense devices become W/L
 2/3 um on half-unit tails. On the three-section step bench the outputs are
-within 10 mV of their final common mode 157 to 192 ns after the fall (580 ns
-before), and the loop gives about 90 uS an output against 24.7 uS.
+within 10 mV of their final common mode 182 ns after the fall at
+ff_1v9_85c (580 ns before; ``section_step`` bench), and the loop gives 86
+to 97 uS an output against 24.7 uS (``section_cm`` bench, 20 samples at
+tt). The calibration at ff_1v9_85c now applies code 4 in place of 8.
 
 20 Section common-mode loop phase margin after the gain rise
 =============================================================
 
-The first cut of that fix kept the trims long (W/L 12/1 um, then 6/1.5 um
-at first): the loop's transconductance rose 3.6 times while the pole at
+The first cuts of that fix kept the trims long (W/L 6/1.5 um, then
+12/1 um): the loop's transconductance rose 3.6 times while the pole at
 vpb, set by the trim diode against 16 trim gates, moved out only about 1.5
 times, and the stability bench gave 50.5 to 53.9 degrees at code 0 at
-every locked corner (limit 60). Trims of W/L 6/0.5 um, with the trim diode
-scaled alike, cut the gate capacitance at vpb by four: 80.3 to 83.0
-degrees at code 0 and 96.6 to 129.6 degrees at code 63 (stability bench,
-schematic sections, at tt, ss_1v7_0c and ff_1v9_85c).
+the three locked corners with the 12/1 um trims (limit 60). Trims of
+W/L 6/0.5 um, with the trim diode scaled alike, cut the gate capacitance at vpb by four: 78.8 to 81.8
+degrees at code 0 and 95.8 to 125.4 degrees at code 63 (``signoff sim
+signoff/ttd.toml stability --corner C`` at tt, ss_1v7_0c and ff_1v9_85c,
+on the working tree of commit 1709837).
 
 21 Sense pair in triode at the slow corner
 ==========================================
@@ -216,5 +219,6 @@ With the trims at a whole unit, W/L 6/1.5 um, vpb fell to 0.50 V at
 ss_1v7_0c and code 63, and the reference-side sense device xs2 was 84 mV
 short of saturation (its drain is vpb, its source about 0.44 V): the output
 common mode sat 38 mV low. Trims of W/L 12 (6/0.5 um) and sense devices of
-W/L 2/3 um in place of 3/2 um leave it 26 mV in saturation there, with the
-common mode 9 mV low.
+W/L 2/3 um in place of 3/2 um leave it 26 mV in saturation there (operating
+points of three sections on the shared bias, trial deck not committed), and
+the section bench gives a common mode 8.6 mV low at ss_1v7_0c and code 63.

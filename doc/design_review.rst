@@ -79,8 +79,11 @@ The findings below are listed in the order they were raised.
      - Calibration with mismatch: ``make calibration-mismatch`` runs the
        calibration and the code delays in one ngspice session (benches/calibration.py).
        22 of its 50 samples ran: 3 of 10 over 5 ns at tt (worst 10.41 ns,
-       passes up to 18 codes apart), 10 of 10 over at ff_1v9_0c; not met,
-       listed as pending (open limits, section 6).
+       passes up to 18 codes apart), 10 of 10 over at ff_1v9_0c. After the
+       section common-mode loop rework (commit 1709837), 26 samples: 1 of 10
+       over at tt (6.89 ns, passes 31 and 12), 0 of 10 at ff_1v9_0c (worst
+       3.64 ns), 1 of 6 at ss_1v7_85c (7.15 ns, case C1); not met, listed
+       as pending (open limits, section 6).
    * - R8
      - Calibration can start inside the bias start-up window, and a wrong
        first bit is not recovered.
@@ -131,9 +134,10 @@ cases below.
      - stage8 bench at the crossings (``make crossings``): the 8-unit stage
        reaches 100 ns at codes 6 to 58 at all five crossings, with its gain
        match 0.09 to 0.51 dB. ss_1v7_85c at code 58 leaves about 5 codes, less
-       than three sigma of the 8-unit stage's offset, and in the calibration
-       with mismatch both ss_1v7_85c samples that ran end a pass at code 63
-       (listed as review:C1 and calibration_mismatch in signoff/pending).
+       than three sigma of the 8-unit stage's offset. In the calibration
+       with mismatch on commit 1709837, 5 of 6 ss_1v7_85c samples end a pass
+       at code 63 and one gives 7.15 ns (listed as review:C1 and
+       calibration_mismatch in signoff/pending).
    * - C2
      - The mean of two codes one apart is a half, and rounding it down
        leaves the 8-unit delay up to 1.5 steps long, 5.7 ns at code 15 at
@@ -172,19 +176,24 @@ their commands; the README's table gives the rows of the final sign-off run.
      - channel bench stage1/2/4_error_ns, extracted: -0.73, -1.57 and
        -2.90 ns at tt before the dummies; -0.06, -0.15 and -0.28 ns at tt,
        0.03, 0.03 and 0.13 ns at ss_1v7_0c and -0.11, -0.28 and -0.56 ns at
-       ff_1v9_85c after them (sign-off run of commit e47e548). Met but for S4
-       at ff_1v9_85c.
+       ff_1v9_85c after them (sign-off run of commit e47e548). With the
+       reworked section common-mode loop: 0.01, -0.04 and -0.07 ns at tt,
+       0.08, 0.14 and 0.36 ns at ss_1v7_0c, -0.02, -0.16 and -0.38 ns at
+       ff_1v9_85c (clean-clone CI run of commit 1709837). Met at tt; S4 is
+       0.06 and 0.08 ns past the 0.3 ns budget at ss_1v7_0c and ff_1v9_85c.
    * - F2
      - Section common mode 50 mV low at ss_1v7_0c and 100 mV high at
        ff_1v9_85c, so gain depends on the code.
      - serious
      - Replica-fed load mirror and trims at the cascode sources.
-     - section bench at codes 8 and 63: within -16.6 to +8.0 mV of VCM at
-       tt, ss_1v7_0c, ff_1v9_85c, ss_1v7_85c and ff_1v9_0c (schematic,
-       nominal). With mismatch not met: the section_cm bench (eight sections
-       in a row, 20 samples at tt, schematic) gives a sigma of 46 to 78 mV a
-       section and a loop transconductance of 24.7 uS an output (open
-       limits, section 4).
+     - section bench at codes 8 and 63, with the reworked common-mode loop
+       (design failures 19 to 21): +1.3 and +4.2 mV at tt, -1.1 and -8.6 mV
+       at ss_1v7_0c, +4.1 and +18.6 mV at ff_1v9_85c (schematic, nominal,
+       working tree of commit 1709837; ss_1v7_85c and ff_1v9_0c not rerun
+       since). With mismatch the section_cm bench (eight sections in a row,
+       20 samples at tt) gives a sigma of 11.8 to 17.8 mV a section and 86
+       to 97 uS an output, against 46 to 78 mV and 24.7 uS before (met;
+       open limits, section 4).
    * - F3
      - Cascoded loads give 31% of section noise, 2% mismatch and no
        headroom at ss.
@@ -213,10 +222,12 @@ their commands; the README's table gives the rows of the final sign-off run.
        sized for settling.
      - logic testbench: no trial sampled less than 300 ns after it was
        applied (pytest); vtune_step bench: 107 ns at ff_1v9_0c and 101 ns at
-       tt for a 32-code step (met). vtune settles, but the sections do not:
-       after the code falls from 16 to 8 at ff_1v9_85c their output common
-       mode takes about 600 ns to come within 5 mV, and the calibration
-       keeps code 8 there (open limits, section 3), not met.
+       tt for a 32-code step (met). The sections' common mode settled only
+       about 580 ns after a fall from code 16 to 8 at ff_1v9_85c, so the
+       calibration kept code 8 there; with the reworked loop the
+       section_step bench gives 182, 230 and 279 ns to within 10 mV at
+       ff_1v9_85c, tt and ss_1v7_0c (met; open limits, section 3), and the
+       fast corner calibrates to code 4.
    * - F7
      - Power 5.08 mW at ss_1v7_0c and 7.53 mW at ff_1v9_85c.
      - minor

@@ -46,6 +46,23 @@ The limit is 600 uVrms over 1 to 10 MHz at every corner.
      - 575.9 uVrms at tt (met), 611.4 at ss_1v7_0c, 600.7 at ff_1v9_85c
        (extracted, ``signoff sim signoff/ttd.toml noise --corner C`` at the
        calibrated codes 18, 57 and 8).
+   * - 5
+     - Not aimed at noise: the section common-mode loop rework of section 3
+       (trims of a whole unit a node, W/L 6/0.5 um), which the fast corner's
+       calibration and the mismatch row needed.
+     - 580.7 uVrms at tt (met), 630.8 at ss_1v7_0c, 563.0 at ff_1v9_85c
+       (met), at the calibrated codes 18, 58 and 4 (extracted, clean-clone
+       CI run of commit 1709837). The section bench at ss_1v7_0c gives
+       165.3 uVrms at code 63 against 161.3 before (``signoff sim
+       signoff/ttd.toml section --corner ss_1v7_0c`` on commits 1709837
+       and f4944d3): the trims' noise now reaches the outputs with 2.5 %
+       more section noise.
+
+In that run the breakdown at ss_1v7_0c is 398 uVrms from S8, 268 from S4,
+189 from S2, 136 from S1, 126 from B0, 177 to 180 from each of B1 to B3
+and 48 from the followers. The slow corner now misses by 31 uVrms, and the
+trims cannot give it back alone (they add 2.5 % to a section); the buffers
+B1 to B3 remain the larger lever.
 
 The breakdown by block at ss_1v7_0c (attempt 4) is 380 uVrms from S8, 258
 from S4, 184 from S2, 133 from S1, 122 from B0, 174 to 179 from each of B1
@@ -81,6 +98,12 @@ The limit is 5 mW at tt, 1.8 V.
 
 The next attempt takes Cf down by the drawn wiring capacitance and drops the
 DAC's dump leg, worth about 0.5 mW and 0.18 mW at tt.
+
+The section common-mode loop rework of section 3, made for the fast
+corner's calibration and not for power, gives each sense pair a half-unit
+tail in place of a quarter unit: 5.29 mW at tt in the clean-clone CI run of
+commit 1709837 (the load reference stays at one unit; a two-unit reference
+would have cost about 0.16 mW more).
 
 3 Calibration accuracy at the fast corner
 =========================================
@@ -226,6 +249,82 @@ a unit), together with a faster load bias; the two-cycle bit of the logic is
 kept, because a third cycle a bit would leave 500 ns, still short of the
 recovery, and push cal_time to its limit.
 
+Attempt 4 reworks that loop (design failures 19 to 21): the loads drop from
+15 to 12 fingers a side, so that the trims hold a whole unit a node at
+balance and can take a falling code's excess load current off; the trims
+become W/L 6/0.5 um, which keeps vpb high enough for the sense pairs at
+ss_1v7_0c and puts the pole at vpb far out (phase margin 78.8 to 81.8
+degrees at code 0 and 95.8 to 125.4 degrees at code 63, stability bench at
+the three corners); the sense devices become W/L 2/3 um on half-unit tails.
+A new design bench, ``section_step`` (three sections on the shared bias, the
+code falling from 16 to 8), prints how long the middle section's output
+common mode takes to come within 10 mV of its final value: 182 ns at
+ff_1v9_85c, 230 ns at tt and 279 ns at ss_1v7_0c (``signoff sim
+signoff/ttd.toml section_step --corner C`` on the working tree of commit
+1709837), against about 580 ns at ff_1v9_85c before, so a trial has settled
+when it is sampled 300 ns after it is applied.
+
+The channel bench on the same working tree (``signoff sim signoff/ttd.toml
+channel --corner C``, before the wire loads of S4, S2 and S1 were
+regenerated from the redrawn stage) gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss_1v7_0c
+     - ff_1v9_85c
+   * - Calibrated bias code
+     - 18
+     - 58
+     - 4 (8 before)
+   * - Code-15 transient error
+     - 1.29 ns
+     - 0.47 ns
+     - 6.61 ns (16.99 before)
+   * - Worst code error (cal_delay)
+     - 0.30 ns
+     - 1.38 ns
+     - 4.69 ns (18.14 before)
+   * - gd15_variation
+     - 10.72 %
+     - 9.88 %
+     - 12.11 % (9.01 before)
+   * - Gain spread
+     - 0.25 dB
+     - 0.59 dB
+     - 0.84 dB
+   * - Power
+     - 5.29 mW
+     - 7.81 mW
+     - 4.97 mW
+
+The clean-clone CI run of commit 1709837, with the wire loads regenerated,
+gives code-15 errors of 1.69, 0.02 and 6.91 ns, worst code errors of 0.31,
+0.91 and 4.99 ns, gd15_variation of 10.71, 9.89 and 12.08 % and gain
+spreads of 0.24, 0.57 and 0.83 dB at tt, ss_1v7_0c and ff_1v9_85c, at the
+same calibrated codes. cal_delay is now met at every corner, at ff_1v9_85c
+with 0.01 ns to spare, and the fast corner's calibration is no longer
+stopped by an unsettled trial. What is left at ff_1v9_85c is
+the DAC step at the bottom of its range. The calibration applies code 4,
+where the 8-unit stage path measures 102.96 ns against 100 ns (the code-8
+delay of the sweep), while the stage8 bench finds 99.12 ns at code 5
+(``signoff sim signoff/ttd_stage8.toml stage8 --corner ff_1v9_85c`` on
+commit 1709837's sources): one code there moves the stage by about 3 to
+4 ns, as it carries one eleventh of the current (six offset units and four
+or five code units). A search that ends one code from the ideal, as the
+latch offset and the averaging of two passes allow, leaves code 15 5 to
+7 ns out, and the slower sections at code 4 give 12.08 % of group-delay
+variation. This is
+finding F11 of the design review: a linear 6-bit DAC cannot hold a step of
+1.5 % at the fast end while its span reaches the slow crossing (codes 58
+and 4 put 64 and 10 units on vtune at ss_1v7_0c and ff_1v9_85c). The next attempt
+is a DAC whose step grows with its current (for example a coarse
+exponential segment times a fine linear one), which the binary search
+accepts because it needs only a monotonic code.
+
 4 Delay error with mismatch
 ===========================
 
@@ -325,6 +424,24 @@ figure of the row.
 The row stays at its best figure, 2 of 30 samples over 5 ns (worst
 9.06 ns), from the sign-off run of commit 9e60825.
 
+Attempt 4 is the reworked common-mode loop of section 3 (12 load fingers a
+side, trims of a whole unit a node at W/L 6/0.5 um, sense devices of W/L
+2/3 um on half-unit tails, the one-unit load reference kept). With the same
+bench and 20 samples (``signoff sim signoff/ttd.toml section_cm --corner tt
+--samples 20`` on the working tree of commit 1709837), the loop gives 86.4
+to 97.2 uS an output, the sigma a section is 11.8 to 17.8 mV and the worst
+section of a chain lies 14.3 to 44.8 mV from vcm (46 to 78 and 73 to 189 mV
+before), inside the plan's 20 mV sigma. An earlier variant with a
+two-unit load reference and longer trims (W/L 12/1 um) gave 9.5 to 13.0 mV
+with about 0.16 mW more at tt; it was not taken, because the power row is
+already over and its phase margin at code 0 was 51 degrees.
+
+With this loop the mismatch row is met. In the clean-clone CI run of commit
+1709837 all 30 samples at the typical code 18 are under 5 ns: the worst is
+2.50 ns (sample 9), then 2.04 ns (sample 18); sample 27 gives 1.14 ns
+(9.06 ns before) and sample 1 gives 1.26 ns (5.83 ns before). The row is
+no longer pending.
+
 5 CI wall time
 ==============
 
@@ -360,6 +477,14 @@ The clean-clone CI run of commit c18454c, alone on the machine, was green in
 62 minutes (spec group 3168 s), with the channel bench at 22.5, 32.0 and
 20.3 minutes at tt, ss_1v7_0c and ff_1v9_85c: still 2 minutes over the aim.
 The mismatch samples and the ss_1v7_0c sweep are what is left to shorten.
+
+The clean-clone CI run of commit 1709837 (the reworked section
+common-mode loop) spent 2957 s in the spec group, with the channel bench at
+19.4, 27.0 and 18.9 minutes at tt, ss_1v7_0c and ff_1v9_85c; its ttd part
+took 50 minutes from the start of ``.ci/run``. It ended in SIGNOFF FAIL for
+one reason, the pending row of mismatch_delay left in after that row came
+to be met, and so did not go on to signoff/ttd_stage8.toml; the row was
+then taken off the pending list.
 
 Each ngspice run of the whole channel holds about 2.4 GB, and the machine
 has 23 GB: a clean-clone CI run started beside five calibration runs of the
@@ -535,4 +660,193 @@ ends at 63, the top of the DAC: case C1 of the design review, a pass driven
 off the end of the span by the line offset, is seen in both draws that ran.
 Both failures lead back to the section's common-mode loop (sections 3 and
 4); the rows of design/calibration.toml stay failed, and the run is
+recorded here, not gated.
+
+After the section common-mode loop rework (commit 1709837) the calibration
+with mismatch ran again, in three clones of that commit, alone on the
+machine but for each other, with ``signoff sim design/calibration.toml
+calibration --corner C --samples N -j J``: 10 samples at tt, 6 at
+ss_1v7_85c and 10 at ff_1v9_0c, 26 of the 50 that ``make
+calibration-mismatch`` runs (the other 20 at tt and 4 at ss_1v7_85c were
+not run, for time). All 26 gave figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 17 17 16 20
+
+   * - Corner
+     - Sample
+     - First pass
+     - Second pass
+     - Applied
+     - Worst code error
+   * - tt
+     - 1
+     - 17
+     - 19
+     - 18
+     - 1.32 ns
+   * - tt
+     - 2
+     - 15
+     - 22
+     - 19
+     - 1.11 ns
+   * - tt
+     - 3
+     - 19
+     - 18
+     - 19
+     - 0.32 ns
+   * - tt
+     - 4
+     - 16
+     - 21
+     - 19
+     - 1.14 ns
+   * - tt
+     - 5
+     - 20
+     - 17
+     - 19
+     - 0.72 ns
+   * - tt
+     - 6
+     - 15
+     - 21
+     - 18
+     - 2.27 ns
+   * - tt
+     - 7
+     - 16
+     - 22
+     - 19
+     - 0.88 ns
+   * - tt
+     - 8
+     - 24
+     - 14
+     - 19
+     - 0.23 ns
+   * - tt
+     - 9
+     - 17
+     - 21
+     - 19
+     - 0.40 ns
+   * - tt
+     - 10
+     - 31
+     - 12
+     - 22
+     - 6.89 ns
+   * - ss_1v7_85c
+     - 1
+     - 53
+     - 63
+     - 58
+     - 2.76 ns
+   * - ss_1v7_85c
+     - 2
+     - 44
+     - 63
+     - 54
+     - 7.15 ns
+   * - ss_1v7_85c
+     - 3
+     - 63
+     - 51
+     - 57
+     - 3.43 ns
+   * - ss_1v7_85c
+     - 4
+     - 50
+     - 63
+     - 57
+     - 3.17 ns
+   * - ss_1v7_85c
+     - 5
+     - 59
+     - 55
+     - 57
+     - 2.04 ns
+   * - ss_1v7_85c
+     - 6
+     - 53
+     - 63
+     - 58
+     - 3.50 ns
+   * - ff_1v9_0c
+     - 1
+     - 5
+     - 6
+     - 6
+     - 0.72 ns
+   * - ff_1v9_0c
+     - 2
+     - 5
+     - 7
+     - 6
+     - 1.63 ns
+   * - ff_1v9_0c
+     - 3
+     - 6
+     - 6
+     - 6
+     - 3.37 ns
+   * - ff_1v9_0c
+     - 4
+     - 5
+     - 6
+     - 6
+     - 1.16 ns
+   * - ff_1v9_0c
+     - 5
+     - 6
+     - 5
+     - 6
+     - 2.30 ns
+   * - ff_1v9_0c
+     - 6
+     - 4
+     - 7
+     - 6
+     - 3.64 ns
+   * - ff_1v9_0c
+     - 7
+     - 5
+     - 7
+     - 6
+     - 1.23 ns
+   * - ff_1v9_0c
+     - 8
+     - 8
+     - 4
+     - 6
+     - 3.54 ns
+   * - ff_1v9_0c
+     - 9
+     - 5
+     - 6
+     - 6
+     - 1.90 ns
+   * - ff_1v9_0c
+     - 10
+     - 9
+     - 3
+     - 6
+     - 1.98 ns
+
+At ff_1v9_0c all 10 samples are now under 5 ns (0.72 to 3.64 ns, against
+9.16 to 39.48 ns before), every one applying code 6: the trials settle. At
+tt 9 of 10 are under 5 ns; sample 10 gives 6.89 ns, with passes at 31 and
+12 around a typical code of 18 to 19, so that draw's offsets move each
+pass by about 9 codes and the mean of the two codes (22) lands 3 to 4
+codes above the typical code: with offsets that large, the mean of two
+codes is no longer the code of the mean delay (finding R7). At ss_1v7_85c
+5 of the 6 samples end a pass at code 63, the top of the DAC, and sample 2
+(passes 44 and 63) gives 7.15 ns: case C1 is seen in most draws there. The
+tt miss leads to that draw's offsets against the averaging, the
+ss_1v7_85c miss to the DAC's span; neither to the section's common-mode
+loop any more. The rows of design/calibration.toml stay failed and are
 recorded here, not gated.

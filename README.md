@@ -15,32 +15,32 @@ bias reference (constant gm, start-up, VCM 1.25 V) -> DAC, buffers, followers
 
 ## 2 Results
 
-The table below gives the locked rows with the redesigned circuits. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The figures come from `bash .ci/run` in a clean clone of commit c18454c with an empty HOME on 2026-12-22 (SIGNOFF OPEN for ttd, SIGNOFF PASS for ttd_stage8, exit 0), which took 62 minutes on 8 cores, 53 of them in the spec group (3168 s); they equal those of the earlier run of commit 9e60825, whose circuits are the same. The channel bench took 22.5, 32.0 and 20.3 minutes at tt, ss_1v7_0c and ff_1v9_85c on one thread each, and KLU (in the transient, sweep, THD and stability decks) halves a mismatch sample to about 8 minutes. The stage8 figures come from the same run (signoff/ttd_stage8.toml, bench stage8). That wall time is still over the 60 minutes that CI is meant to stay under, by 2; see "Open limits and attempts" (doc/), section 5. Rows not yet met stand, with their reasons, in `signoff/pending`, and "Open limits and attempts" (doc/) records the attempts on them, the calibration with mismatch (22 of 50 samples run: 3 of 10 over 5 ns at tt, all 10 over at ff_1v9_0c) and the fast-corner calibration fault, both traced to the section's common-mode loop.
+The table below gives the locked rows with the reworked section common-mode loop. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The figures of signoff/ttd.toml come from `bash .ci/run` in a clean clone of commit 1709837 with an empty HOME on 2026-12-23. That run ended in SIGNOFF FAIL for one reason: the pending list still held mismatch_delay, which the run met (all 30 samples under 5 ns), so make stopped before signoff/ttd_stage8.toml; the next commit takes the row off the list and changes no circuit. Its ttd part took 50 minutes on 8 cores, 49 of them in the spec group (2957 s), with the channel bench at 19.4, 27.0 and 18.9 minutes at tt, ss_1v7_0c and ff_1v9_85c on one thread each. The stage8 figures come from `signoff sim signoff/ttd_stage8.toml stage8 --corner C` on the same sources, and DRC and LVS from `signoff run signoff/ttd_stage8.toml --only drc,lvs`. Rows not yet met stand, with their reasons, in `signoff/pending`, and "Open limits and attempts" (doc/) records the attempts on them and the calibration with mismatch.
 
 | Row | Limit | tt | ss_1v7_0c | ff_1v9_85c | Status |
 |---|---|---|---|---|---|
-| function_tt, function (code-15 delay error, transient) | 5 ns | 1.11 ns | 0.96 ns | 16.99 ns | pending at ff_1v9_85c |
+| function_tt, function (code-15 delay error, transient) | 5 ns | 1.69 ns | 0.02 ns | 6.91 ns | pending at ff_1v9_85c |
 | cal_time | 10 us | 7.50 us | 7.50 us | 7.50 us | met |
-| cal_delay (worst code, phase delay at 5 MHz) | 5 ns | 0.38 ns | 1.76 ns | 18.14 ns | pending at ff_1v9_85c |
-| gd15_variation | 12 % | 10.74 % | 9.86 % | 9.01 % | met |
-| gain_spread | 1.0 dB | 0.21 dB | 0.40 dB | 0.76 dB | met |
-| power (tt only) | 5 mW | 5.22 mW | 7.68 mW | 6.28 mW | pending |
-| thd | -36 dBc | -50.4 dBc | -51.0 dBc | -51.7 dBc | met |
-| noise | 600 uVrms | 575.9 uVrms | 611.9 uVrms | 600.7 uVrms | pending at ss_1v7_0c and ff_1v9_85c |
-| mismatch_delay (30 samples, tt only) | 5 ns | 9.06 ns in sample 27, 5.83 ns in sample 1, 0.23 to under 5 ns in the other 28 | | | pending |
-| latch_offset (30 samples, tt only) | 1 ns | latch unchanged from the first cut (0.70 ns) | | | met |
-| section_cmfb_stability | 60 deg | 63.8 deg | 65.3 deg | no value at code 63 | pending at ff_1v9_85c |
-| buffer_stability, buffer_cmfb_stability | 60 deg | 90.4, 76.9 deg | 90.3, 76.9 deg | no value (bench stops on the section loop) | pending at ff_1v9_85c |
+| cal_delay (worst code, phase delay at 5 MHz) | 5 ns | 0.31 ns | 0.91 ns | 4.99 ns | met |
+| gd15_variation | 12 % | 10.71 % | 9.89 % | 12.08 % | pending at ff_1v9_85c |
+| gain_spread | 1.0 dB | 0.24 dB | 0.57 dB | 0.83 dB | met |
+| power (tt only) | 5 mW | 5.29 mW | 7.81 mW | 4.97 mW | pending |
+| thd | -36 dBc | -50.2 dBc | -49.9 dBc | -50.6 dBc | met |
+| noise | 600 uVrms | 580.7 uVrms | 630.8 uVrms | 563.0 uVrms | pending at ss_1v7_0c |
+| mismatch_delay (30 samples, tt only) | 5 ns | 2.50 ns worst (sample 9), all 30 samples under 5 ns | | | met |
+| latch_offset (30 samples, tt only) | 1 ns | 0.70 ns | | | met |
+| section_cmfb_stability | 60 deg | 79.6 deg | 81.8 deg | 78.8 deg | met |
+| buffer_stability, buffer_cmfb_stability | 60 deg | 90.3, 76.0 deg | 90.2, 76.0 deg | 90.6, 78.0 deg | met |
 | bias_startup | 2 us | 1.24 us | 1.78 us | 0.75 us | met |
 | code_drift (own row, calibrated code against benches/calibrated_codes.txt) | 1 code | 0 | 0 | 0 | met |
-| stage8_gain_match (extracted ttd_stage8) | 1.0 dB | 0.067 dB | 0.178 dB | 0.194 dB | met |
+| stage8_gain_match (extracted ttd_stage8) | 1.0 dB | 0.113 dB | 0.293 dB | 0.149 dB | met |
 | ttd_stage8 DRC (KLayout and Magic) and LVS | | clean, match | | | met |
 | model_agreement, dynamic_range (stretch) | 3 %, 44 dB | | | | pending, model not built |
 | logic_bench, logic_reset, flow rows | | | | | pending, not built |
 
-The calibration settles at bias code 18 at tt, 58 at ss_1v7_0c and 8 at ff_1v9_85c. After calibration the stages are within 0.28 ns of n/8 of S8 at tt (stage errors -0.06, -0.15 and -0.28 ns for S1, S2 and S4) and within 0.56 ns at ff_1v9_85c. The stage8 figures come from `signoff sim signoff/ttd_stage8.toml stage8 --corner C` on the same sources.
+The calibration settles at bias code 18 at tt, 58 at ss_1v7_0c and 4 at ff_1v9_85c (8 before the loop rework, when a trial was sampled before the sections' common mode had settled). At ff_1v9_85c one code moves the 8-unit stage by about 3 to 4 ns, so the function and gd15_variation rows there now rest on the DAC's step (finding F11 of the design review). After calibration the stages are within 0.07 ns of n/8 of S8 at tt (stage errors 0.01, -0.04 and -0.07 ns for S1, S2 and S4), and within 0.36 and 0.38 ns at ss_1v7_0c and ff_1v9_85c.
 
-The drawn 8-unit stage measures 1580.8 x 69.45 um (109,800 um2), with 10.26 pF of extracted wiring in all, most of it between the supplies. Its picture is doc/ttd_stage8_layout.png, made by `make layout-picture`.
+The drawn 8-unit stage measures 1376.8 x 69.46 um (95,630 um2), with 9.39 pF of extracted capacitance in all (the capacitors of build/extracted/ttd_stage8.spice from `make wire-estimates`), most of it between the supplies. Its picture is doc/ttd_stage8_layout.png, made by `make layout-picture`.
 
 ![ttd_stage8 layout](doc/ttd_stage8_layout.png)
 
