@@ -42,9 +42,13 @@ def transient_figures(plot, vdd):
 # code sweep at the calibrated code
 # ----------------------------------------------------------------------
 def sweep_deck(header, netlist, code):
-    """The mismatch bench's code sweep, at this run's calibrated code."""
+    """The mismatch bench's code sweep at this run's calibrated code, 30 points a decade."""
     text = decks.assemble(ROOT / "benches" / "mismatch.sp", header, netlist, ROOT, typical_code=code)
-    return text.replace(f".include {ROOT}/benches/typical_code.spice\n", "")
+    for old, new in ((f".include {ROOT}/benches/typical_code.spice\n", ""), ("set points = 10\n", "set points = 30\n")):
+        if old not in text:
+            raise bench.BenchError(f"benches/mismatch.sp has no line {old.strip()!r} to replace")
+        text = text.replace(old, new)
+    return text
 
 
 def main():

@@ -33,6 +33,31 @@ vc2   vc2n  vss   {vdd*(floor(delay_code/4) - 2*floor(delay_code/8))}
 vc1   vc1n  vss   {vdd*(floor(delay_code/2) - 2*floor(delay_code/4))}
 vc0   vc0n  vss   {vdd*(floor(delay_code/1) - 2*floor(delay_code/2))}
 
+* operating-point hints
+* From ngspice's default start every operating point falls back to gmin
+* stepping (866 Newton iterations at tt); with the signal path at VCM and the
+* buffers' common-mode gates at 1.02 V it takes 28, to the same solution.
+.nodeset v(xcore.vcm)=1.25
+.nodeset v(xcore.l0p)=1.25 v(xcore.l0n)=1.25 v(xcore.l1p)=1.25 v(xcore.l1n)=1.25
+.nodeset v(xcore.l2p)=1.25 v(xcore.l2n)=1.25 v(xcore.l3p)=1.25 v(xcore.l3n)=1.25
+.nodeset v(xcore.l4p)=1.25 v(xcore.l4n)=1.25 v(xcore.l5p)=1.25 v(xcore.l5n)=1.25
+.nodeset v(xcore.l6p)=1.25 v(xcore.l6n)=1.25 v(xcore.l7p)=1.25 v(xcore.l7n)=1.25
+.nodeset v(xcore.xb0.y)=1.02 v(xcore.xb1.y)=1.02 v(xcore.xb2.y)=1.02 v(xcore.xb3.y)=1.02
+
+* section chain of each stage
+.nodeset v(xcore.xs8.rp)=1.25 v(xcore.xs8.dp0)=1.25 v(xcore.xs8.dp1)=1.25 v(xcore.xs8.dp2)=1.25 v(xcore.xs8.dp3)=1.25
+.nodeset v(xcore.xs8.dp4)=1.25 v(xcore.xs8.dp5)=1.25 v(xcore.xs8.dp6)=1.25 v(xcore.xs8.dp7)=1.25 v(xcore.xs8.dp8)=1.25
+.nodeset v(xcore.xs8.rn)=1.25 v(xcore.xs8.dn0)=1.25 v(xcore.xs8.dn1)=1.25 v(xcore.xs8.dn2)=1.25 v(xcore.xs8.dn3)=1.25
+.nodeset v(xcore.xs8.dn4)=1.25 v(xcore.xs8.dn5)=1.25 v(xcore.xs8.dn6)=1.25 v(xcore.xs8.dn7)=1.25 v(xcore.xs8.dn8)=1.25
+.nodeset v(xcore.xs4.rp)=1.25 v(xcore.xs4.dp0)=1.25 v(xcore.xs4.dp1)=1.25 v(xcore.xs4.dp2)=1.25 v(xcore.xs4.dp3)=1.25
+.nodeset v(xcore.xs4.dp4)=1.25
+.nodeset v(xcore.xs4.rn)=1.25 v(xcore.xs4.dn0)=1.25 v(xcore.xs4.dn1)=1.25 v(xcore.xs4.dn2)=1.25 v(xcore.xs4.dn3)=1.25
+.nodeset v(xcore.xs4.dn4)=1.25
+.nodeset v(xcore.xs2.rp)=1.25 v(xcore.xs2.dp0)=1.25 v(xcore.xs2.dp1)=1.25 v(xcore.xs2.dp2)=1.25
+.nodeset v(xcore.xs2.rn)=1.25 v(xcore.xs2.dn0)=1.25 v(xcore.xs2.dn1)=1.25 v(xcore.xs2.dn2)=1.25
+.nodeset v(xcore.xs1.rp)=1.25 v(xcore.xs1.dp0)=1.25 v(xcore.xs1.dp1)=1.25
+.nodeset v(xcore.xs1.rn)=1.25 v(xcore.xs1.dn0)=1.25 v(xcore.xs1.dn1)=1.25
+
 * calibration pins idle
 vsw   swapl vss   0
 vlk   lclkl vss   0

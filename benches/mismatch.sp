@@ -11,144 +11,32 @@
 vsp   sp    0     dc 1.2 ac 0.5
 vsn   sn    0     dc 1.2 ac -0.5
 
+* Ten points a decade turn code 15's phase by less than 100 degrees a point,
+* which the unwrapping needs. The channel bench sweeps at 30 points a decade
+* for the group delay of code 15 in the 2.5 to 7.5 MHz band.
 .control
 set num_threads=1
 * KLU halves the operating-point time against the default SPARSE (not for .noise)
 option klu
 set filetype=ascii
 set appendwrite
-op
-let vsupply = v(vdd)
-set vs = "$&vsupply"
-destroy all
+set points = 10
+let supply = @vdd[dc]
+set supply = "$&supply"
 
-* codes 0 to 15
-alter vc3 dc = 0
-alter vc2 dc = 0
-alter vc1 dc = 0
-alter vc0 dc = 0
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = 0
-alter vc2 dc = 0
-alter vc1 dc = 0
-alter vc0 dc = $vs
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = 0
-alter vc2 dc = 0
-alter vc1 dc = $vs
-alter vc0 dc = 0
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = 0
-alter vc2 dc = 0
-alter vc1 dc = $vs
-alter vc0 dc = $vs
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = 0
-alter vc2 dc = $vs
-alter vc1 dc = 0
-alter vc0 dc = 0
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = 0
-alter vc2 dc = $vs
-alter vc1 dc = 0
-alter vc0 dc = $vs
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = 0
-alter vc2 dc = $vs
-alter vc1 dc = $vs
-alter vc0 dc = 0
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = 0
-alter vc2 dc = $vs
-alter vc1 dc = $vs
-alter vc0 dc = $vs
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = $vs
-alter vc2 dc = 0
-alter vc1 dc = 0
-alter vc0 dc = 0
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = $vs
-alter vc2 dc = 0
-alter vc1 dc = 0
-alter vc0 dc = $vs
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = $vs
-alter vc2 dc = 0
-alter vc1 dc = $vs
-alter vc0 dc = 0
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = $vs
-alter vc2 dc = 0
-alter vc1 dc = $vs
-alter vc0 dc = $vs
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = $vs
-alter vc2 dc = $vs
-alter vc1 dc = 0
-alter vc0 dc = 0
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = $vs
-alter vc2 dc = $vs
-alter vc1 dc = 0
-alter vc0 dc = $vs
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = $vs
-alter vc2 dc = $vs
-alter vc1 dc = $vs
-alter vc0 dc = 0
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
-
-alter vc3 dc = $vs
-alter vc2 dc = $vs
-alter vc1 dc = $vs
-alter vc0 dc = $vs
-ac dec 30 1e5 2e7
-write sweep.raw v(sp) v(sn) v(outp) v(outn)
-destroy all
+* codes 0 to 15, one plot each
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit = $supply * (floor($code / 8) - 2 * floor($code / 16))
+  alter vc3 dc = $&bit
+  let bit = $supply * (floor($code / 4) - 2 * floor($code / 8))
+  alter vc2 dc = $&bit
+  let bit = $supply * (floor($code / 2) - 2 * floor($code / 4))
+  alter vc1 dc = $&bit
+  let bit = $supply * ($code - 2 * floor($code / 2))
+  alter vc0 dc = $&bit
+  ac dec $points 1e5 2e7
+  write sweep.raw v(sp) v(sn) v(outp) v(outn)
+  destroy all
+end
 .endc
 .end

@@ -57,6 +57,10 @@ xch   inp inn outp outn k3 k2 k1 k0 clk rst_n cal_done vdd vss ttd_channel
 set num_threads=1
 * KLU halves the operating-point time against the default SPARSE (not for .noise)
 option klu
+* The d_cosim instance makes ngspice cut trtol from 7 to 1 for the whole
+* circuit; at 7 the run takes 8073 time points at tt against 9325, to the same
+* calibrated code and delays.
+set xtrtol=7
 set filetype=ascii
 save {' '.join(probes)}
 tran 2n {stop:g} 0 2n
