@@ -11,9 +11,10 @@
 vsp   sp    0     dc 1.2 ac 0.5
 vsn   sn    0     dc 1.2 ac -0.5
 
-* Ten points a decade turn code 15's phase by less than 100 degrees a point,
-* which the unwrapping needs. The channel bench sweeps at 30 points a decade
-* for the group delay of code 15 in the 2.5 to 7.5 MHz band.
+* At ten points a decade the phase of code 15 turns by at most 76 degrees a
+* point up to 5 MHz, which is all that this bench reads; above 6 MHz the steps
+* near 180 degrees, so its unwrapped phase there means nothing. The channel
+* bench sweeps at 30 points a decade for the group delay up to 7.5 MHz.
 .control
 set num_threads=1
 * KLU halves the operating-point time against the default SPARSE (not for .noise)

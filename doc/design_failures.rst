@@ -222,3 +222,19 @@ common mode sat 38 mV low. Trims of W/L 12 (6/0.5 um) and sense devices of
 W/L 2/3 um in place of 3/2 um leave it 26 mV in saturation there (operating
 points of three sections on the shared bias, trial deck not committed), and
 the section bench gives a common mode 8.6 mV low at ss_1v7_0c and code 63.
+
+22 Every operating point of the channel core fell back to gmin stepping
+=======================================================================
+
+From ngspice's default start, with every node at 0 V, Newton's method did
+not converge on the channel core: the first attempt gave up after 100
+iterations and dynamic gmin stepping took 765 more. That is 5.6 s an
+operating point at tt, against 0.6 s for the 61-point sweep after it, and
+the mismatch bench made 17 of them a sample. A lone section converges directly once VCM is given, and a
+lone buffer once its outputs, its common-mode gate y and VCM are. The
+channel core's decks now set the signal path (stage ends, section chain
+nodes and VCM) to 1.25 V and the buffers' y nodes to 1.02 V, which gives 28
+iterations at tt with the same delays to 0.002 ns (timing decks, not
+committed, and the runs of "CI time", section 4). The same hints do not
+take at the calibrated codes of ss_1v7_0c and ff_1v9_85c, where those
+decks still fall back to gmin stepping.

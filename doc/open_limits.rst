@@ -486,6 +486,11 @@ one reason, the pending row of mismatch_delay left in after that row came
 to be met, and so did not go on to signoff/ttd_stage8.toml; the row was
 then taken off the pending list.
 
+The CPU time of a CI run, its budget and the changes that brought it from
+218.9 minutes (the ttd configuration of commit 01e2279) to 104.8 minutes
+(the whole CI run of commit 66d0357) are recorded in "CI time", with the
+figures of both runs side by side.
+
 Each ngspice run of the whole channel holds about 2.4 GB, and the machine
 has 23 GB: a clean-clone CI run started beside five calibration runs of the
 next section was killed by memory (ngspice exit -9 in every channel,

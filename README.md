@@ -15,7 +15,7 @@ bias reference (constant gm, start-up, VCM 1.25 V) -> DAC, buffers, followers
 
 ## 2 Results
 
-The table below gives the locked rows with the reworked section common-mode loop. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The figures of signoff/ttd.toml come from `bash .ci/run` in a clean clone of commit 1709837 with an empty HOME on 2026-12-23. That run ended in SIGNOFF FAIL for one reason: the pending list still held mismatch_delay, which the run met (all 30 samples under 5 ns), so make stopped before signoff/ttd_stage8.toml; the next commit takes the row off the list and changes no circuit. Its ttd part took 50 minutes on 8 cores, 49 of them in the spec group (2957 s), with the channel bench at 19.4, 27.0 and 18.9 minutes at tt, ss_1v7_0c and ff_1v9_85c on one thread each. The stage8 figures come from `signoff sim signoff/ttd_stage8.toml stage8 --corner C` on the same sources, and DRC and LVS from `signoff run signoff/ttd_stage8.toml --only drc,lvs`. Rows not yet met stand, with their reasons, in `signoff/pending`, and "Open limits and attempts" (doc/) records the attempts on them and the calibration with mismatch.
+The table below gives the locked rows with the reworked section common-mode loop. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The figures come from `time bash .ci/run` in a clean clone of commit 66d0357 with an empty HOME on 2026-12-23, alone on an 8-core machine: green, SIGNOFF OPEN for signoff/ttd.toml and SIGNOFF PASS for signoff/ttd_stage8.toml, in 19.9 minutes and 104.8 CPU minutes (user plus system), against a budget of 120 CPU minutes and 30 minutes. The channel bench took 7.0, 14.7 and 10.0 minutes at tt, ss_1v7_0c and ff_1v9_85c on one thread each, and `make setup channel` in a fresh clone took 6.4 minutes. Every figure equals that of the sign-off run of commit 01e2279 but the mismatch samples, which moved by 0.0073 ns at most ("CI time", in doc/, gives both runs side by side and where the time goes). Rows not yet met stand, with their reasons, in `signoff/pending`, and "Open limits and attempts" (doc/) records the attempts on them and the calibration with mismatch.
 
 | Row | Limit | tt | ss_1v7_0c | ff_1v9_85c | Status |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The table below gives the locked rows with the reworked section common-mode loop
 | power (tt only) | 5 mW | 5.29 mW | 7.81 mW | 4.97 mW | pending |
 | thd | -36 dBc | -50.2 dBc | -49.9 dBc | -50.6 dBc | met |
 | noise | 600 uVrms | 580.7 uVrms | 630.8 uVrms | 563.0 uVrms | pending at ss_1v7_0c |
-| mismatch_delay (30 samples, tt only) | 5 ns | 2.50 ns worst (sample 9), all 30 samples under 5 ns | | | met |
+| mismatch_delay (30 samples, tt only) | 5 ns | 2.49 ns worst (sample 9), all 30 samples under 5 ns | | | met |
 | latch_offset (30 samples, tt only) | 1 ns | 0.70 ns | | | met |
 | section_cmfb_stability | 60 deg | 79.6 deg | 81.8 deg | 78.8 deg | met |
 | buffer_stability, buffer_cmfb_stability | 60 deg | 90.3, 76.0 deg | 90.2, 76.0 deg | 90.6, 78.0 deg | met |
@@ -89,3 +89,4 @@ The project needs these tools of the machine image: ngspice 45 (with d_cosim and
 | doc/design_review.rst | findings of the plan reviews, their fixes and the runs that cover them |
 | doc/open_limits.rst | rows not met yet, with each attempt, its figure and its run |
 | doc/design_failures.rst | failures met while building the first cut, with cause and fix |
+| doc/ci_time.rst | CPU and wall time of a CI run, where it goes, and the figures before and after each change |
