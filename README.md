@@ -36,7 +36,8 @@ The table below gives the locked rows with the reworked section common-mode loop
 | stage8_gain_match (extracted ttd_stage8) | 1.0 dB | 0.113 dB | 0.293 dB | 0.149 dB | met |
 | ttd_stage8 DRC (KLayout and Magic) and LVS | | clean, match | | | met |
 | model_agreement, dynamic_range (stretch) | 3 %, 44 dB | | | | pending, model not built |
-| logic_bench, logic_reset, flow rows | | | | | pending, not built |
+| logic_bench, logic_reset (Icarus, once; `signoff sim signoff/ttd.toml logic`, not yet in a clean-clone run) | 0, 0 | 0 cases missed, 0 unknown outputs | | | met |
+| flow rows | | | | | pending, not built |
 
 The calibration settles at bias code 18 at tt, 58 at ss_1v7_0c and 4 at ff_1v9_85c (8 before the loop rework, when a trial was sampled before the sections' common mode had settled). At ff_1v9_85c one code moves the 8-unit stage by about 3 to 4 ns, so the function and gd15_variation rows there now rest on the DAC's step (finding F11 of the design review). After calibration the stages are within 0.07 ns of n/8 of S8 at tt (stage errors 0.01, -0.04 and -0.07 ns for S1, S2 and S4), and within 0.36 and 0.38 ns at ss_1v7_0c and ff_1v9_85c.
 
@@ -75,7 +76,7 @@ The project needs these tools of the machine image: ngspice 45 (with d_cosim and
 | cells/ | one SPICE subcircuit a block; ttd_channel.spice holds the analog core and the top |
 | layout/ | klayout.db script of the 8-unit stage (`make layout`, GDS under build/gds) |
 | rtl/ | calibration logic and its d_cosim wrapper |
-| benches/ | ngspice decks and the command benches of the sign-off |
+| benches/ | ngspice decks and the command benches of the sign-off; logic_tb.sv, the self-checking bench of the calibration logic around a channel model (run by logic.py) |
 | ttd/ | Python readers and bench helpers: delay, group delay, gain, THD, noise and its breakdown, loop gain, calibrated codes |
 | tests/ | pytest tests of the readers and the logic; test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (ttd.toml, ttd_stage8.toml), the locked limits and the pending list |
