@@ -2,8 +2,6 @@
 # ----------------------------------------------------------------------
 # logic.py   self-checking bench of ttd_cal around the channel model
 # ----------------------------------------------------------------------
-# Compiles rtl/ttd_cal.sv with benches/logic_tb.sv in Icarus, runs it and
-# prints its two figures; the lines of cases that missed go to stderr.
 import os
 import re
 import shutil

@@ -1,28 +1,6 @@
 // ----------------------------------------------------------------------
 // logic_tb.sv   self-checking bench of ttd_cal around a channel model
 // ----------------------------------------------------------------------
-// Icarus, -g2012. The bench closes the calibration loop around a
-// behavioural model of the channel's calibration response:
-//
-//   s8_delay_ns(code)   the 8-unit stage's delay against the bias code at
-//                       the corner in force (the only code-to-delay law)
-//   s8_mv(t, code, sw)  the S8 output at time t: the 5 MHz tone, 100 mV
-//                       peak (slope 3.14 mV/ns at its zero crossings),
-//                       delayed by S8, inverted when B0's input is swapped,
-//                       plus the line's offset (not inverted by the swap)
-//   latch decision      dec = sign of (S8 output + latch offset) at a rising
-//                       lclk edge, aligned with the tone's rising zero
-//                       crossing at the pins; dec follows 20 ns later
-//
-// A trial code reaches the S8 delay only once it has stood for 250 ns (vtune
-// settling at the lowest code of ff_1v9_0c, architecture 6.2); a latch edge
-// sooner than that sees the trial before it.
-//
-// Each case prints one line, "case NAME PASS|MISS figures". The reset test
-// prints "test reset_no_unknown PASS|MISS figures". At the end the bench prints
-//   failures = N          cases that missed (a case that misses is counted)
-//   reset_x_outputs = N   output edges with an X or Z once reset was first asserted
-// ----------------------------------------------------------------------
 `timescale 1ns/1ps
 module logic_tb;
 
@@ -35,7 +13,7 @@ module logic_tb;
   localparam real SETTLE_NS    = 250.0;   // a trial's settling before the channel shows it
   localparam real LATCH_NS     = 20.0;    // latch clock to dec
   localparam int  WAIT_CYCLES  = 12;      // start-up wait before the search
-  localparam int  DONE_CYCLES  = 38;      // whole calibration, architecture section 6
+  localparam int  DONE_CYCLES  = 38;      // whole calibration
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -61,10 +39,10 @@ module logic_tb;
   real   line_mv = 0.0;         // offset at the S8 output, after B0 (the swap leaves it)
   real   latch_mv = 0.0;        // latch offset, referred to its input
 
-  // The exponent is least at the slow corner (architecture 6.1); the currents
-  // put the crossing at codes 58.4, 18.3 and 4.6, as in
-  // benches/calibrated_codes.txt, and make one code 3.3 ns of S8 near code 4
-  // at the fast corner (0.39 ns near 58 at the slow one).
+  // The exponent is least at the slow corner. The currents put the crossing
+  // at codes 58.4, 18.3 and 4.6, near the calibrated codes of the channel,
+  // and make one code 3.3 ns of S8 near code 4 at the fast corner (0.39 ns
+  // near 58 at the slow one).
   task automatic set_corner(int corner);
     if (corner == 0) begin
       corner_name = "ss_1v7_0c";  law_exponent = 0.25; law_units_half = 64.4;
@@ -75,7 +53,7 @@ module logic_tb;
     end
   endtask
 
-  // THE code-to-delay law. The DAC line gives the tail current in DAC steps:
+  // code-to-delay law, the only one in the bench. The DAC line gives the tail current in DAC steps:
   // today's linear DAC with its 6-unit offset leg (10 to 64 units over codes 4
   // to 58). A DAC whose step is a fixed fraction of its current replaces that
   // line, e.g. 4/3 ** code[5:3] * (24 + code[2:0]) / 24 in its own unit.
