@@ -10,7 +10,7 @@ CORNER  ?= tt
 RTL     := rtl/ttd_cal.sv rtl/ttd_cal_cosim.sv
 VVP     := build/ttd_cal_cosim.vvp
 
-.PHONY: all setup build test channel signoff check calibrated-codes wire-estimates crossings calibration-mismatch reverse-order layout layout-picture clean
+.PHONY: all setup build test channel signoff check calibrated-codes wire-estimates crossings calibration-mismatch reverse-order layout layout-picture datasheet-plots clean
 
 all: build
 
@@ -63,6 +63,12 @@ build/gds/ttd_stage8.gds: layout/ttd_stage8.py
 # the committed picture of the stage
 layout-picture:
 	$(PYTHON_EXE) layout/ttd_stage8.py build/gds --picture doc/ttd_stage8_layout.png
+
+# the datasheet's typical curves, from the run folder of signoff run signoff/ttd.toml
+DATASHEET_RUN ?= build/signoff/ttd
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN)
 
 clean:
 	rm -rf build

@@ -87,6 +87,7 @@ The project needs these tools of the machine image: ngspice 45 (with d_cosim and
 
 | Document | Contents |
 |---|---|
+| [doc/datasheet.rst](doc/datasheet.rst) | datasheet: pins, operating conditions, electrical characteristics, power, calibration timing, typical curves and layout of the sign-off run of commit f452b78 |
 | doc/design_review.rst | findings of the plan reviews, their fixes and the runs that cover them |
 | doc/open_limits.rst | rows not met yet, with each attempt, its figure and its run |
 | doc/design_failures.rst | failures met while building the first cut, with cause and fix |
