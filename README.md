@@ -66,6 +66,7 @@ Design runs that are too long for CI are make targets, and their results are rec
 | `make calibration-mismatch` | calibration and the code delays in one mismatch draw, 30 samples at tt and 10 at ss_1v7_85c and ff_1v9_0c |
 | `make reverse-order` | THD and noise with the stages in order 1, 2, 4, 8 |
 | `make layout-picture` | doc/ttd_stage8_layout.png |
+| `make datasheet-plots` | the datasheet's typical curves (doc/datasheet/) from the run folder of `signoff run signoff/ttd.toml` |
 
 The project needs these tools of the machine image: ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Magic and Netgen (through `signoff`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off; `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
 
