@@ -6,6 +6,8 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= $(PYTHON)
 CONFIG  := signoff/ttd.toml
 CORNER  ?= tt
+# at most six whole-channel ngspice runs at once, about 2.4 GB each
+JOBS    ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
 RTL     := rtl/ttd_cal.sv rtl/ttd_cal_cosim.sv
 VVP     := build/ttd_cal_cosim.vvp
@@ -37,7 +39,7 @@ signoff: build layout
 	@echo "---------------- signoff/pending"
 	@cat signoff/pending
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    $(SIGNOFF) run $$config; \
+	    $(SIGNOFF) run -j $(JOBS) $$config; \
 	done
 
 # the test command of the README
@@ -80,7 +82,7 @@ wire-estimates: layout
 
 # design runs outside CI: block benches at the crossings, calibration with mismatch
 crossings: build layout
-	$(SIGNOFF) run design/crossings.toml --only spec | tee build/crossings.log
+	$(SIGNOFF) run -j $(JOBS) design/crossings.toml --only spec | tee build/crossings.log
 
 calibration-mismatch: build layout
-	$(SIGNOFF) run design/calibration.toml --only spec | tee build/calibration_mismatch.log
+	$(SIGNOFF) run -j $(JOBS) design/calibration.toml --only spec | tee build/calibration_mismatch.log
