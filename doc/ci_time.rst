@@ -89,6 +89,11 @@ Levers tried and not kept are listed below.
   iterations, 6.5 s), ``gminfactor=3`` (785), ``itl2=20`` (775), source
   stepping alone (636 iterations, 6.3 s), ``bypass=1`` and ``rshunt=1e12``
   (no gain). None was faster than the default.
+- Source stepping in place of gmin stepping (``option gminsteps=0``) in the
+  code sweep. At ss_1v7_0c it converges in 857 iterations against 2000 to
+  2300 and takes the sweep from 9.0 to 4.2 minutes, with the delays within
+  0.0074 ns. At ff_1v9_85c it fails on some codes, and ngspice's fallback,
+  a transient operating point, ends the sweep with 'Timestep too small'.
 
 4 Figures of both runs
 ======================
