@@ -91,7 +91,8 @@ Levers tried and not kept are listed below.
   (no gain). None was faster than the default.
 - Source stepping in place of gmin stepping (``option gminsteps=0``) in the
   code sweep. At ss_1v7_0c it converges in 857 iterations against 2000 to
-  2300 and takes the sweep from 9.0 to 4.2 minutes, with the delays within
+  2300, and the sweep took 4.2 minutes beside a few other runs (9.0 in the
+  CI run of 66d0357), with the delays within
   0.0074 ns. At ff_1v9_85c it fails on some codes, and ngspice's fallback,
   a transient operating point, ends the sweep with 'Timestep too small'.
 
