@@ -9,8 +9,9 @@ CORNER  ?= tt
 
 RTL     := rtl/ttd_cal.sv rtl/ttd_cal_cosim.sv
 VVP     := build/ttd_cal_cosim.vvp
+OSDI    := $(patsubst models/%.va,build/models/%.osdi,$(wildcard models/*.va))
 
-.PHONY: all setup build test channel signoff check calibrated-codes wire-estimates crossings calibration-mismatch reverse-order layout layout-picture clean
+.PHONY: all setup build models test channel signoff check calibrated-codes wire-estimates crossings calibration-mismatch reverse-order layout layout-picture clean
 
 all: build
 
@@ -18,12 +19,19 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# logic for d_cosim
-build: $(VVP)
+# logic for d_cosim and the channel's Verilog-A model
+build: $(VVP) models
 
 $(VVP): $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -o $@ rtl/ttd_cal_cosim.sv rtl/ttd_cal.sv
+
+# OSDI for ngspice's pre_osdi; benches/model.py also compiles what is stale
+models: $(OSDI)
+
+build/models/%.osdi: models/%.va
+	@mkdir -p build/models
+	openvaf $< -o $@
 
 test:
 	$(PYTHON) -m pytest -q tests
