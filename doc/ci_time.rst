@@ -25,6 +25,13 @@ Commit     Command                                                     Wall     
 
 The first covers the ttd configuration alone, the second the whole CI run
 (pytest, both configurations, the drawn stage's DRC, LVS and extraction).
+A third clean-clone run, of commit cd9f27c, adds the logic bench, the stock
+OpenROAD flow, the model bench and their two planted faults, and runs at
+most six benches at once (``signoff run -j 6``, because a whole-channel
+ngspice run holds about 2.4 GB): green in 22.7 minutes and 103.6 CPU
+minutes, with the channel's figures equal to those of 66d0357. In that
+run the flow bench took 2.1 minutes, the model bench's three corners, run
+side by side, 1.9 minutes, and the faults group 136 s.
 Both ran with nothing else on the machine, except that six trial operating
 points of the slow corner ran for about two minutes beside the ttd_stage8
 part of the second. The spec group of ttd took 1730 s in the first and 892 s

@@ -31,9 +31,11 @@ The channel has the following features:
   simulated from its extraction in every channel bench.
 
 Every figure of this datasheet comes from the project's sign-off of commit
-f452b78, a clean-clone CI run (``bash .ci/run``) on 2026-12-23 that ended in
+cd9f27c, a clean-clone CI run (``bash .ci/run``) on 2026-12-23 that ended in
 SIGNOFF OPEN for signoff/ttd.toml and SIGNOFF PASS for
-signoff/ttd_stage8.toml, unless its table or caption names another run.
+signoff/ttd_stage8.toml. The typical curves come from the clean-clone CI run
+of commit f452b78 on the same day, whose channel figures are the same to the
+printed digit.
 
 2 Block diagram
 ===============
@@ -163,16 +165,16 @@ The runs that made the figures of this section are listed below.
      - Command
      - Verdict
    * - A
-     - ``signoff run signoff/ttd.toml`` in the clean-clone CI run of commit
-       f452b78, 2026-12-23
+     - ``signoff run -j 6 signoff/ttd.toml`` in the clean-clone CI run of
+       commit cd9f27c, 2026-12-23
      - SIGNOFF OPEN (every failure on the pending list)
    * - B
-     - ``signoff run signoff/ttd_stage8.toml`` in the same CI run
+     - ``signoff run -j 6 signoff/ttd_stage8.toml`` in the same CI run
      - SIGNOFF PASS
-   * - C
-     - ``signoff sim signoff/ttd.toml logic`` on commit 81814d7 (not a
-       sign-off run), because the logic bench came in after commit f452b78
-     - both logic rows met
+   * - D
+     - ``signoff run signoff/ttd.toml`` in the clean-clone CI run of commit
+       f452b78, 2026-12-23, read by ``make datasheet-plots`` for the curves
+     - SIGNOFF OPEN
 
 The source of each figure is given as follows. "Schematic" means every block
 from its SPICE schematic. "Schematic, S8 extracted" means the 8-unit stage
@@ -363,23 +365,23 @@ a corner is pending (section 10).
    * - model_agreement
      - model against transistors, code-15 delay at 5 MHz
      - 3 max
-     -
-     -
-     -
+     - 1.2324
+     - 1.2823
+     - 1.0033
      - \%
      - model
-     -
-     - pending, model not built
+     - A
+     - met
    * - dynamic_range (stretch)
      - 200 mVpp differential over the 1 to 10 MHz noise floor
      - 44 min
-     -
-     -
-     -
+     - 34.135
+     - 34.13
+     - 32.289
      - dB
      - model
-     -
-     - pending, model not built
+     - A
+     - unmet, printed only
    * - logic_bench
      - cases missed by the self-checking bench of the calibration logic
      - 0 max
@@ -388,8 +390,8 @@ a corner is pending (section 10).
      -
      -
      - RTL
-     - C
-     - met, not yet in a sign-off run
+     - A
+     - met
    * - logic_reset
      - outputs unknown after reset in Icarus
      - 0 max
@@ -398,39 +400,39 @@ a corner is pending (section 10).
      -
      -
      - RTL
-     - C
-     - met, not yet in a sign-off run
+     - A
+     - met
    * - flow_setup_slack
      - stock OpenROAD flow on sky130hd, worst setup slack at slow and fast,
        5 % derate
      - 0 min
-     -
+     - 74.5676
      -
      -
      - ns
      - flow
-     -
-     - pending, flow not built
+     - A
+     - met
    * - flow_hold_slack
      - as flow_setup_slack, hold
      - 0 min
-     -
+     - 0.1628
      -
      -
      - ns
      - flow
-     -
-     - pending, flow not built
+     - A
+     - met
    * - flow_violations
      - violations left by the detailed router
      - 0 max
-     -
+     - 0
      -
      -
      -
      - flow
-     -
-     - pending, flow not built
+     - A
+     - met
    * - stage8_gain_match
      - delay path less reference path of S8, gain at 5 MHz, at the bias
        code that puts the delay path 100 ns behind
@@ -596,7 +598,7 @@ results are recorded in "Open limits and attempts", section 6.
 8 Typical curves
 ================
 
-The curves below were drawn from the run folder of run A
+The curves below were drawn from the run folder of run D
 (build/signoff/ttd of that CI run) by ``make datasheet-plots
 DATASHEET_RUN=<run folder>`` with the project's virtual environment
 (``PYTHON=build/venv/bin/python``), which runs scripts/datasheet_plots.py.
@@ -608,21 +610,21 @@ corner.
 ----------------------
 
 The figure below gives the phase delay at 5 MHz against code 0 at the three
-corners of run A, read from the code sweep of the channel bench at each
+corners of run D, read from the code sweep of the channel bench at each
 corner's calibrated code, with its error from 12.5 ns x code below and the
 5 ns limit dashed.
 
 .. figure:: datasheet/delay_code.png
    :alt: delay against code at tt, ss_1v7_0c and ff_1v9_85c
 
-   Delay against code, run A (commit f452b78), tt, ss_1v7_0c and
+   Delay against code, run D (commit f452b78), tt, ss_1v7_0c and
    ff_1v9_85c, schematic with S8 extracted.
 
 8.2 Group delay against frequency
 ---------------------------------
 
 The figure below gives the group delay of all 16 codes relative to code 0
-from 0.5 to 20 MHz at tt, from the code sweep of run A (30 points a
+from 0.5 to 20 MHz at tt, from the code sweep of run D (30 points a
 decade). The band of the gd15_variation row is shaded. The group delay of
 code 0 itself (B0, the reference paths and the followers) is 18.9 ns at
 0.5 MHz at tt, and the curves leave it out.
@@ -630,40 +632,40 @@ code 0 itself (B0, the reference paths and the followers) is 18.9 ns at
 .. figure:: datasheet/group_delay_tt.png
    :alt: group delay of the 16 codes against frequency at tt
 
-   Group delay against code 0, run A (commit f452b78), tt, schematic with
+   Group delay against code 0, run D (commit f452b78), tt, schematic with
    S8 extracted.
 
 8.3 Gain against code
 ---------------------
 
 The figure below gives the gain at 5 MHz, differential output over
-differential source, against code at the three corners of run A. The gain
+differential source, against code at the three corners of run D. The gain
 includes B0's gain of 0.5 (-6 dB), the switches and the followers.
 
 .. figure:: datasheet/gain_code.png
    :alt: gain against code at tt, ss_1v7_0c and ff_1v9_85c
 
-   Gain against code, run A (commit f452b78), tt, ss_1v7_0c and
+   Gain against code, run D (commit f452b78), tt, ss_1v7_0c and
    ff_1v9_85c, schematic with S8 extracted.
 
 8.4 Output noise density
 ------------------------
 
 The figure below gives the differential output noise density at code 15
-from 1 to 10 MHz at the three corners of run A, from the noise bench's
+from 1 to 10 MHz at the three corners of run D, from the noise bench's
 .noise at each corner's calibrated code. The legend gives each corner's
 integral over the band, the figure of the noise row.
 
 .. figure:: datasheet/noise_density.png
    :alt: output noise density at tt, ss_1v7_0c and ff_1v9_85c
 
-   Output noise density at code 15, run A (commit f452b78), tt, ss_1v7_0c
+   Output noise density at code 15, run D (commit f452b78), tt, ss_1v7_0c
    and ff_1v9_85c, schematic with S8 extracted.
 
 8.5 Calibration transient
 -------------------------
 
-The figure below gives the bias code at tt from the transient of run A's
+The figure below gives the bias code at tt from the transient of run D's
 channel bench, decoded from the six bias bits of the DAC, with rst_n and
 cal_done. A code is read only where every bit is outside 20 to 80 % of the
 supply, as the channel bench reads the calibrated code, and is held across
@@ -672,14 +674,14 @@ the bits' edges.
 .. figure:: datasheet/calibration_tt.png
    :alt: bias code, rst_n and cal_done against time at tt
 
-   Calibration, run A (commit f452b78), tt, schematic with S8 extracted.
+   Calibration, run D (commit f452b78), tt, schematic with S8 extracted.
 
 8.6 THD against input level
 ---------------------------
 
 THD against input level is not drawn. It needs long transients over many
-levels, which are left to the Verilog-A model, and the model is not built
-yet. The script prints a line saying so each time it runs.
+levels, which are left to the Verilog-A model, and the model's records are
+not built yet. The script prints a line saying so each time it runs.
 
 9 Layout of the 8-unit stage
 ============================
@@ -708,7 +710,7 @@ The table below gives its figures from run B.
 
 The picture below shows the whole stage above one section drawn six times
 larger. It was made by ``make layout-picture`` from the layout script of
-commit 1709837, which is unchanged up to commit f452b78, so it shows the
+commit 1709837, which is unchanged up to commit cd9f27c, so it shows the
 stage of run B.
 
 .. figure:: ttd_stage8_layout.png
@@ -745,14 +747,11 @@ records each attempt on them.
    * - power
      - 5.29 mW at tt against 5. The drawn stage adds about 60 fF of wiring
        to each section output, and the DAC draws all 69 units at every code.
-   * - model_agreement, dynamic_range
-     - The Verilog-A model and its command bench are not built yet.
-       dynamic_range is a stretch row, which is printed and gates nothing.
-   * - flow_setup_slack, flow_hold_slack, flow_violations
-     - The OpenROAD flow script of the logic is not built yet.
-   * - fault_circuit_model
-     - The planted circuit fault that must move a figure of the model is not
-       built yet.
+   * - model_records
+     - The model's long records (delay and group delay against frequency
+       for all codes, THD against input level at codes 0, 8 and 15, the
+       output noise spectrum and the dynamic range at each corner) are not
+       built yet as make targets, so this datasheet has no THD curve.
    * - calibration_mismatch
      - In the calibration with mismatch (26 of 50 samples, commit 1709837),
        1 of 10 samples at tt and 1 of 6 at ss_1v7_85c miss 5 ns, and 5 of

@@ -310,3 +310,76 @@ The mismatch row at tt, 30 samples at the typical code 24, gives a worst
 delay error from 1.31 to 5.21 ns, and 2 samples miss 5 ns. The shared bias
 chain has a current sigma of 4.1%, far above the 0.3% in Gm that R6
 budgets. R6 is still open.
+
+5 Failures met on the model, the logic and the flow
+===================================================
+
+The model, the logic's bench and the stock flow were built after the
+channel's first redesign. The failures met while building them are listed
+below with their fixes. The rows' figures come from the clean-clone CI run
+of commit cd9f27c (``bash .ci/run``, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and result
+   * - M1
+     - A section fitted between a driving and a loading section without the
+       drawn stage's wiring runs 11.78 ns at 5 MHz at tt, against 12.67 ns
+       in the drawn stage, so the model channel came out about 6 % short.
+     - serious
+     - The section under test carries the wiring that the extraction gives
+       section 4 of the drawn stage, read from the sign-off netlist.
+     - model bench: model_agreement 1.23, 1.28 and 1.00 % at tt, ss_1v7_0c and ff_1v9_85c (met).
+   * - M2
+     - Two corners of the model bench compiled the same OSDI file at once,
+       and both failed.
+     - minor
+     - Each compile writes its own file and moves it into place.
+     - model bench at three corners beside fault_circuit_model in the same
+       run: both finished, and the fault was caught.
+   * - M3
+     - Every analysis of the model's block deck fell back to gmin stepping
+       (4 s each at ff_1v9_85c).
+     - minor
+     - The deck's first operating point gives the hints of the others.
+     - model bench: 56 s at ff_1v9_85c against 90 s (design run).
+   * - M4
+     - The section's cubic term measured in the channel is about 96 degrees
+       out of phase with its input, which a real coefficient cannot hold.
+     - minor
+     - None yet. The model keeps the magnitude with the sign of the in-phase
+       part, which gives each block's HD3, but the sum of the blocks'
+       distortion in the model channel is only approximate.
+     - Not covered: no THD record from the model exists yet.
+   * - L1
+     - None met. The logic bench found no failure in ttd_cal.
+     -
+     - A second pass whose decision is not inverted is planted as
+       fault_logic.
+     - logic bench: 0 cases missed and 0 unknown outputs after reset (met); fault_logic caught.
+   * - D1
+     - The stock flow read the 200 ns clock period as 200 ps in synthesis,
+       because its default unit for ABC's period is the picosecond.
+     - serious
+     - ABC_CLOCK_PERIOD_IN_PS is set to 200000 in the flow's configuration.
+     - flow bench: setup slack 74.57 ns, hold slack 0.163 ns, 0 route violations (met).
+   * - D2
+     - Yosys's ABC hung with a long TMPDIR and TERM unset, as in CI.
+     - serious
+     - flow/ttd_cal.sh gives the flow a short private TMPDIR under /tmp and
+       removes it on exit.
+     - flow bench in the CI run: finished.
+   * - D3
+     - OpenSTA infers no clock-gating check on the latch clock's AND gate,
+       because nothing inside the block is clocked by lclk.
+     - minor
+     - None. The enable comes from a falling-edge register and changes about
+       0.3 ns after clk falls at the gate at the fast corner, so lclk has no
+       glitch by construction; the SDC says so.
+     - Not covered by a check.

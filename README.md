@@ -15,7 +15,7 @@ bias reference (constant gm, start-up, VCM 1.25 V) -> DAC, buffers, followers
 
 ## 2 Results
 
-The table below gives the locked rows with the reworked section common-mode loop. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The figures come from `time bash .ci/run` in a clean clone of commit 66d0357 with an empty HOME on 2026-12-23, alone on an 8-core machine: green, SIGNOFF OPEN for signoff/ttd.toml and SIGNOFF PASS for signoff/ttd_stage8.toml, in 19.9 minutes and 104.8 CPU minutes (user plus system), against a budget of 120 CPU minutes and 30 minutes. The channel bench took 7.0, 14.7 and 10.0 minutes at tt, ss_1v7_0c and ff_1v9_85c on one thread each, and `make setup channel` in a fresh clone took 6.4 minutes. Every figure equals that of the sign-off run of commit 01e2279 but the mismatch samples, which moved by 0.0073 ns at most ("CI time", in doc/, gives both runs side by side and where the time goes). Rows not yet met stand, with their reasons, in `signoff/pending`, and "Open limits and attempts" (doc/) records the attempts on them and the calibration with mismatch.
+The table below gives the locked rows with the reworked section common-mode loop. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The figures come from `time bash .ci/run` in a clean clone of commit cd9f27c with an empty HOME on 2026-12-23, alone on an 8-core machine: green, SIGNOFF OPEN for signoff/ttd.toml and SIGNOFF PASS for signoff/ttd_stage8.toml, in 22.7 minutes and 103.6 CPU minutes (user plus system), against a budget of 120 CPU minutes and 30 minutes. The channel bench took 5.5, 12.3 and 8.2 minutes at tt, ss_1v7_0c and ff_1v9_85c on one thread each, and `make setup channel` in a fresh clone of commit 66d0357 took 6.4 minutes. Every figure of the channel's rows equals that of the sign-off run of commit 01e2279 but the mismatch samples, which moved by 0.0073 ns at most ("CI time", in doc/, gives both runs side by side and where the time goes). The logic, flow and model rows were first run in that CI run. Rows not yet met stand, with their reasons, in `signoff/pending`, and "Open limits and attempts" (doc/) records the attempts on them and the calibration with mismatch. The datasheet (doc/datasheet.rst) gives every row at every corner.
 
 | Row | Limit | tt | ss_1v7_0c | ff_1v9_85c | Status |
 |---|---|---|---|---|---|
@@ -35,9 +35,10 @@ The table below gives the locked rows with the reworked section common-mode loop
 | code_drift (own row, calibrated code against benches/calibrated_codes.txt) | 1 code | 0 | 0 | 0 | met |
 | stage8_gain_match (extracted ttd_stage8) | 1.0 dB | 0.113 dB | 0.293 dB | 0.149 dB | met |
 | ttd_stage8 DRC (KLayout and Magic) and LVS | | clean, match | | | met |
-| model_agreement, dynamic_range (stretch) | 3 %, 44 dB | | | | pending, model not built |
-| logic_bench, logic_reset (Icarus, once; `signoff sim signoff/ttd.toml logic`, not yet in a clean-clone run) | 0, 0 | 0 cases missed, 0 unknown outputs | | | met |
-| flow rows | | | | | pending, not built |
+| model_agreement (code-15 delay, model against transistors) | 3 % | 1.23 % | 1.28 % | 1.00 % | met |
+| dynamic_range (stretch, model) | 44 dB | 34.1 dB | 34.1 dB | 32.3 dB | unmet, a stretch row that gates nothing |
+| logic_bench, logic_reset (Icarus, once) | 0, 0 | 0 cases missed, 0 unknown outputs | | | met |
+| flow_setup_slack, flow_hold_slack, flow_violations (stock OpenROAD flow, sky130hd, worst of slow and fast, 5 % derate) | 0 ns, 0 ns, 0 | 74.57 ns, 0.163 ns, 0 | | | met |
 
 The calibration settles at bias code 18 at tt, 58 at ss_1v7_0c and 4 at ff_1v9_85c (8 before the loop rework, when a trial was sampled before the sections' common mode had settled). At ff_1v9_85c one code moves the 8-unit stage by about 3 to 4 ns, so the function and gd15_variation rows there now rest on the DAC's step (finding F11 of the design review). After calibration the stages are within 0.07 ns of n/8 of S8 at tt (stage errors 0.01, -0.04 and -0.07 ns for S1, S2 and S4), and within 0.36 and 0.38 ns at ss_1v7_0c and ff_1v9_85c.
 
@@ -68,7 +69,7 @@ Design runs that are too long for CI are make targets, and their results are rec
 | `make layout-picture` | doc/ttd_stage8_layout.png |
 | `make datasheet-plots` | the datasheet's typical curves (doc/datasheet/) from the run folder of `signoff run signoff/ttd.toml` |
 
-The project needs these tools of the machine image: ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Magic and Netgen (through `signoff`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off; `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
+The project needs these tools of the machine image: ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Magic and Netgen (through `signoff`), OpenVAF, OpenROAD, Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off; `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
 
 ## 4 Layout of the repository
 
@@ -77,6 +78,8 @@ The project needs these tools of the machine image: ngspice 45 (with d_cosim and
 | cells/ | one SPICE subcircuit a block; ttd_channel.spice holds the analog core and the top |
 | layout/ | klayout.db script of the 8-unit stage (`make layout`, GDS under build/gds) |
 | rtl/ | calibration logic and its d_cosim wrapper |
+| flow/ | stock OpenROAD flow of the calibration logic on sky130hd (`bash flow/ttd_cal.sh`, results under build/flow) |
+| models/ | Verilog-A models of the section, the buffer and the followers, and the model channel that composes them |
 | benches/ | ngspice decks and the command benches of the sign-off; logic_tb.sv, the self-checking bench of the calibration logic around a channel model (run by logic.py) |
 | ttd/ | Python readers and bench helpers: delay, group delay, gain, THD, noise and its breakdown, loop gain, calibrated codes |
 | tests/ | pytest tests of the readers and the logic; test inputs in tests/cases/, planted faults in tests/faults/ |
