@@ -2,10 +2,6 @@
 # ----------------------------------------------------------------------
 # model.py   Verilog-A channel model: fitted from block runs, against transistors
 # ----------------------------------------------------------------------
-# At the corner's calibrated bias code: block runs of a section (with the
-# drawn stage's wiring of an inner section), B0, B1 and the followers give the
-# model's parameters; the compiled model channel runs at codes 0 and 15 (.ac)
-# and at code 15 (.noise); the transistor channel runs at codes 0 and 15 (.ac).
 import os
 import re
 import resource
