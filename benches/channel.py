@@ -43,12 +43,10 @@ def transient_figures(plot, vdd):
 # ----------------------------------------------------------------------
 def sweep_deck(header, netlist, code):
     """The mismatch bench's code sweep at this run's calibrated code, 30 points a decade."""
-    text = decks.assemble(ROOT / "benches" / "mismatch.sp", header, netlist, ROOT, typical_code=code)
-    for old, new in ((f".include {ROOT}/benches/typical_code.spice\n", ""), ("set points = 10\n", "set points = 30\n")):
-        if old not in text:
-            raise bench.BenchError(f"benches/mismatch.sp has no line {old.strip()!r} to replace")
-        text = text.replace(old, new)
-    return text
+    try:
+        return decks.code_sweep(ROOT, header, netlist, code, [("set points = 10\n", "set points = 30\n")])
+    except ValueError as error:
+        raise bench.BenchError(str(error)) from None
 
 
 def main():

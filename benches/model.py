@@ -42,13 +42,11 @@ def compile_models():
 
 def transistor_deck(header, netlist, code):
     """The mismatch bench's code sweep at codes 0 and 15 only, at this corner's calibrated code."""
-    text = decks.assemble(ROOT / "benches" / "mismatch.sp", header, netlist, ROOT, typical_code=code)
-    for old, new in ((f".include {ROOT}/benches/typical_code.spice\n", ""),
-                     ("foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\n", "foreach code 0 15\n")):
-        if old not in text:
-            raise bench.BenchError(f"benches/mismatch.sp has no line {old.strip()!r} to replace")
-        text = text.replace(old, new)
-    return text
+    try:
+        return decks.code_sweep(ROOT, header, netlist, code,
+                                [("foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\n", "foreach code 0 15\n")])
+    except ValueError as error:
+        raise bench.BenchError(str(error)) from None
 
 
 CPU = {}

@@ -41,3 +41,14 @@ def assemble(template, header, netlist, root, **params):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".param {name} = {value}" for name, value in params.items()]
     return "\n".join(lines) + "\n" + rest
+
+
+def code_sweep(root, header, netlist, code, changes):
+    """The mismatch bench's code sweep at a bias code, with its lines changed as (old, new) pairs."""
+    root = Path(root)
+    text = assemble(root / "benches" / "mismatch.sp", header, netlist, root, typical_code=code)
+    for old, new in [(f".include {root}/benches/typical_code.spice\n", "")] + list(changes):
+        if old not in text:
+            raise ValueError(f"benches/mismatch.sp has no line {old.strip()!r} to replace")
+        text = text.replace(old, new)
+    return text
