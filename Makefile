@@ -13,7 +13,7 @@ RTL     := rtl/ttd_cal.sv rtl/ttd_cal_cosim.sv
 VVP     := build/ttd_cal_cosim.vvp
 OSDI    := $(patsubst models/%.va,build/models/%.osdi,$(wildcard models/*.va))
 
-.PHONY: all setup build models test channel signoff check calibrated-codes wire-estimates crossings calibration-mismatch reverse-order layout layout-picture datasheet-plots clean
+.PHONY: all setup build models test channel signoff check calibrated-codes wire-estimates crossings calibration-mismatch reverse-order layout layout-picture datasheet-plots model-records clean
 
 all: build
 
@@ -79,6 +79,11 @@ DATASHEET_RUN ?= build/signoff/ttd
 
 datasheet-plots:
 	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN)
+
+# the model's long records at each corner, from the same run folder: doc/model_records.rst
+# and the datasheet's THD curve
+model-records: models
+	$(PYTHON) scripts/model_records.py $(DATASHEET_RUN)
 
 clean:
 	rm -rf build

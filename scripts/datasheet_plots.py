@@ -288,7 +288,6 @@ def main(argv=None):
     for path in written:
         shown = path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path
         print(f"datasheet_plots: wrote {shown} ({path.stat().st_size // 1024} kB)")
-    print("datasheet_plots: THD against input level is not drawn, because no model run is given")
     return 0
 
 

@@ -102,17 +102,19 @@ TIME = np.arange(0, 400e-9 + 1e-13, 0.25e-9)
 
 
 def through_block(x_phasors, a3, response):
-    """x = sum Re(X_k e^(jkwt)), u = x + a3 x^3 and y = H u, harmonic by harmonic, on TIME."""
+    """x = sum Re(X_k e^(jkwt)), u = x + Re(a3) x^3 + Im(a3) d(x^3)/dt / (3 w) and y = H u, on TIME."""
     points = 1024
     grid = np.arange(points) / (points * F0)
 
     def wave(phasors, time):
         return sum((phasor * np.exp(2j * math.pi * order * F0 * time)).real for order, phasor in phasors.items())
 
-    u = wave(x_phasors, grid)
-    u = u + a3 * u ** 3
-    spectrum = np.fft.rfft(u) / points * 2
-    y_phasors = {order: spectrum[order] * response(order * F0) for order in range(1, 10)}
+    x = wave(x_phasors, grid)
+    linear = np.fft.rfft(x) / points * 2
+    cubic = np.fft.rfft(x ** 3) / points * 2
+    # d/dt / (3 w) multiplies harmonic k by j k / 3
+    u = {order: linear[order] + (a3.real + 1j * a3.imag * order / 3) * cubic[order] for order in range(1, 10)}
+    y_phasors = {order: u[order] * response(order * F0) for order in range(1, 10)}
     return wave(x_phasors, TIME), wave(y_phasors, TIME)
 
 
@@ -121,20 +123,23 @@ def fitted_cubic(x, y, response):
     return model.fit_cubic(*phasors, response(F0), response(3 * F0))
 
 
-@pytest.mark.parametrize("a3", [-1.0, 2.0])
+@pytest.mark.parametrize("a3", [-1.0, 2.0, -0.1 - 1.0j, 0.3 + 0.5j])
 def test_cubic_of_a_known_section_comes_back_with_its_sign(a3):
+    a3 = complex(a3)
     x, y = through_block({1: 0.05 * np.exp(0.3j)}, a3, section)
     fit = fitted_cubic(x, y, section)
-    assert fit["a3"] == pytest.approx(a3, rel=1e-3)
+    assert fit["a3"] == pytest.approx(a3.real, abs=1e-3 * abs(a3))
+    assert fit["b3"] == pytest.approx(a3.imag, abs=1e-3 * abs(a3))
     assert fit["hd3_dbc"] == pytest.approx(20 * math.log10(abs(a3) * 0.05 ** 2 / 4), abs=0.01)
 
 
 def test_cubic_leaves_out_the_input_distortion():
     # a driving block's HD3 of -60 dBc at the input, as the section sees it
-    x, y = through_block({1: 0.05, 3: 0.05e-3 * np.exp(1j)}, -1.0, section)
+    x, y = through_block({1: 0.05, 3: 0.05e-3 * np.exp(1j)}, -1.0 + 0j, section)
     assert fitted_cubic(x, y, section)["a3"] == pytest.approx(-1.0, rel=0.01)
-    x, y = through_block({1: 0.05, 3: 0.05e-3 * np.exp(1j)}, 0.0, section)
+    x, y = through_block({1: 0.05, 3: 0.05e-3 * np.exp(1j)}, 0j, section)
     assert abs(fitted_cubic(x, y, section)["a3"]) < 1e-3
+    assert abs(fitted_cubic(x, y, section)["b3"]) < 1e-3
 
 
 def test_harmonic_reads_amplitude_and_phase():
@@ -294,7 +299,7 @@ def simulate(tmp_path, netlist, control):
 
 
 SECTION = f"""
-.model ap_unit ttd_ap_model a0={A0} fp={FP} fz={FZ} a3=-2 noise_white=1e-15 noise_flicker=2e-9
+.model ap_unit ttd_ap_model a0={A0} fp={FP} fz={FZ} a3=-2 b3=1 noise_white=1e-15 noise_flicker=2e-9
 vsp sp 0 dc 1.25 ac 0.5 sin(1.25 0.025 {F0})
 vsn sn 0 dc 1.25 ac -0.5 sin(1.25 -0.025 {F0})
 n1 sp sn op on ap_unit
@@ -317,7 +322,9 @@ def test_compiled_section_is_its_equation(tmp_path):
     plot = readers.read_raw(tmp_path / "tran.raw")[0]
     x, y = plot["v(sp)"] - plot["v(sn)"], plot["v(op)"] - plot["v(on)"]
     phasors = [model.harmonic(plot["time"], signal, F0, 200e-9, 1, order) for signal in (x, y) for order in (1, 3)]
-    assert model.fit_cubic(*phasors, section(F0), section(3 * F0))["a3"] == pytest.approx(-2, rel=0.01)
+    fit = model.fit_cubic(*phasors, section(F0), section(3 * F0))
+    # the cubic's pole at 1 GHz turns the term by 0.9 degrees at 15 MHz
+    assert (fit["a3"], fit["b3"]) == pytest.approx((-2, 1), abs=0.05)
 
     plot = readers.read_raw(tmp_path / "noise.raw")[0]
     density = abs(plot["onoise_spectrum"])
