@@ -31,7 +31,10 @@ most six benches at once (``signoff run -j 6``, because a whole-channel
 ngspice run holds about 2.4 GB): green in 22.7 minutes and 103.6 CPU
 minutes, with the channel's figures equal to those of 66d0357. In that
 run the flow bench took 2.1 minutes, the model bench's three corners, run
-side by side, 1.9 minutes, and the faults group 136 s.
+side by side, 1.9 minutes, and the faults group 136 s. A clean-clone run
+of commit b54d087 (the model's quadrature cubic and ``make model-records``,
+which is not part of CI) was green in 20.6 minutes and 94.8 CPU minutes
+(90.8 user, 4.0 system) with nothing else on the machine.
 Both ran with nothing else on the machine, except that six trial operating
 points of the slow corner ran for about two minutes beside the ttd_stage8
 part of the second. The spec group of ttd took 1730 s in the first and 892 s

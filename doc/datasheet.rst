@@ -679,9 +679,26 @@ the bits' edges.
 8.6 THD against input level
 ---------------------------
 
-THD against input level is not drawn. It needs long transients over many
-levels, which are left to the Verilog-A model, and the model's records are
-not built yet. The script prints a line saying so each time it runs.
+The figure below gives THD at 5 MHz against the differential input level at
+codes 0, 8 and 15 and the three corners, from the Verilog-A model with the
+block parameters that the model bench fitted in the clean-clone CI run of
+commit b54d087, drawn by ``make model-records`` (scripts/model_records.py).
+The crosses are the transistors' figures of the THD row in the same run.
+"Model records of the delay channel" gives the figures as tables, with the
+delay and group delay of every code, the output noise spectrum and the
+dynamic range at each corner. At tt the transistors give -74.1, -62.2 and
+-37.7 dBc at code 15 and 50, 100 and 400 mVpp, against -74.4, -62.3 and
+-38.2 dBc from the model, and -49.3 dBc at code 8 and -52.5 dBc at code 0
+at 200 mVpp, against -49.9 and -56.0 dBc (thd decks of the cd9f27c run
+with the level or the code changed, not committed). The model reads code 0
+about 3.5 dB low. It has no distortion term for the switches, which is the
+likely cause, but that was not isolated.
+
+.. figure:: datasheet/thd_level.png
+   :alt: THD against input level at codes 0, 8 and 15
+
+   THD against input level, model fitted in the CI run of commit b54d087,
+   tt, ss_1v7_0c and ff_1v9_85c.
 
 9 Layout of the 8-unit stage
 ============================
@@ -747,11 +764,6 @@ records each attempt on them.
    * - power
      - 5.29 mW at tt against 5. The drawn stage adds about 60 fF of wiring
        to each section output, and the DAC draws all 69 units at every code.
-   * - model_records
-     - The model's long records (delay and group delay against frequency
-       for all codes, THD against input level at codes 0, 8 and 15, the
-       output noise spectrum and the dynamic range at each corner) are not
-       built yet as make targets, so this datasheet has no THD curve.
    * - calibration_mismatch
      - In the calibration with mismatch (26 of 50 samples, commit 1709837),
        1 of 10 samples at tt and 1 of 6 at ss_1v7_85c miss 5 ns, and 5 of

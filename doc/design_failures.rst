@@ -238,3 +238,20 @@ iterations at tt with the same delays to 0.002 ns (timing decks, not
 committed, and the runs of "CI time", section 4). The same hints do not
 take at the calibrated codes of ss_1v7_0c and ff_1v9_85c, where those
 decks still fall back to gmin stepping.
+
+23 The model's quadrature cubic as the derivative of the input's cube
+=====================================================================
+
+The section's and the line buffers' third-order terms measure about 96
+degrees out of phase with their input at 5 MHz (model bench, block
+transient), so a real cubic coefficient gives each block's HD3 but not the
+way the blocks' distortion adds in the channel: the model gave -64.5 dBc at
+code 0 and 200 mVpp at tt against -52.5 dBc from the transistors (thd deck
+of the cd9f27c run at code 0, not committed). A quadrature term written as
+b3 d(x^3)/dt on each block's input aborted the model channel's transient
+after 30 ns: a section's output already holds a derivative of its state, so
+the next block took the derivative of a derivative. The cubic now passes
+through a state of its own, c = x^3 / (1 + s/wc) with its pole at 1 GHz,
+and the quadrature term is b3 (dc/dt) / (3 w3), which is the state's own
+derivative. The channel runs, and code 0 gives -56.0 dBc ("Model records
+of the delay channel", section 4, from the CI run of commit b54d087).

@@ -317,7 +317,8 @@ budgets. R6 is still open.
 The model, the logic's bench and the stock flow were built after the
 channel's first redesign. The failures met while building them are listed
 below with their fixes. The rows' figures come from the clean-clone CI run
-of commit cd9f27c (``bash .ci/run``, 2026-12-23).
+of commit cd9f27c (``bash .ci/run``, 2026-12-23) where a row names no other
+run.
 
 .. list-table::
    :header-rows: 1
@@ -351,12 +352,28 @@ of commit cd9f27c (``bash .ci/run``, 2026-12-23).
      - model bench: 56 s at ff_1v9_85c against 90 s (design run).
    * - M4
      - The section's cubic term measured in the channel is about 96 degrees
-       out of phase with its input, which a real coefficient cannot hold.
+       out of phase with its input, which a real coefficient cannot hold,
+       so the model gave -64.5 dBc at code 0 and 200 mVpp at tt against
+       -52.5 dBc from the transistors.
      - minor
-     - None yet. The model keeps the magnitude with the sign of the in-phase
-       part, which gives each block's HD3, but the sum of the blocks'
-       distortion in the model channel is only approximate.
-     - Not covered: no THD record from the model exists yet.
+     - The section's and the buffers' cubic has a part in phase (a3) and a
+       part in quadrature at 5 MHz (b3), the latter through a state of its
+       own ("Design failures", section 23).
+     - ``make model-records`` on the CI run of commit b54d087: at tt the
+       model gives -74.4, -62.3, -50.3 and -38.2 dBc at code 15 and 50,
+       100, 200 and 400 mVpp against -74.1, -62.2, -50.2 and -37.7 dBc from
+       the transistors, -49.9 against -49.3 dBc at code 8 and -56.0 against
+       -52.5 dBc at code 0 (200 mVpp). Code 0 stays 3.5 dB low (M5).
+   * - M5
+     - The model selects each stage's path with controlled sources, so the
+       switches and the reference paths add neither delay nor distortion:
+       code 0 has a group delay of 12.9 ns at 0.5 MHz at tt against 18.9 ns
+       in the transistors, and its THD reads 3.5 dB low.
+     - minor
+     - None. Every delay of the specification is taken against code 0, in
+       which this delay cancels, and the THD row is taken at code 15.
+     - "Model records of the delay channel", sections 3 and 4, from the CI
+       run of commit b54d087.
    * - L1
      - None met. The logic bench found no failure in ttd_cal.
      -
