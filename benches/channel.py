@@ -85,6 +85,7 @@ def main():
         print(f"stage{stage}_error_ns = {error:.4f}")
     print(f"delay_error_ns = {ac['delay_error_ns']:.4f}")
     print(f"worst_code = {ac['worst_code']}")
+    print(f"rms_delay_error_pct_of_step = {ac['rms_error_pct_of_step']:.3f}")
     print(f"gain_spread_db = {ac['gain_spread_db']:.4f}")
     print(f"gd15_variation_pct = {ac['gd15_variation_pct']:.4f}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}")

@@ -31,6 +31,7 @@ def channel_figures(freq, responses):
     delays = [readers.phase_delay(freq, response, reference, F0) for response in responses]
     errors = [delay - code * UNIT_DELAY for code, delay in enumerate(delays)]
     worst_error, worst_code = readers.worst(errors)
+    rms_error = float(np.sqrt(np.mean(np.square(errors))))
     gains = [readers.gain_db(freq, response, F0) for response in responses]
     relative = readers.group_delay(freq, responses[15]) - readers.group_delay(freq, reference)
     return {
@@ -38,6 +39,7 @@ def channel_figures(freq, responses):
         "gains_db": gains,
         "delay_error_ns": 1e9 * worst_error,
         "worst_code": worst_code,
+        "rms_error_pct_of_step": 100 * rms_error / UNIT_DELAY,
         "gain_spread_db": max(gains) - min(gains),
         "gd15_variation_pct": readers.variation_pct(freq, relative, 2.5e6, 7.5e6, F0),
     }
