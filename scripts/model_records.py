@@ -21,8 +21,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from ttd import bench, metrics, model, readers  # noqa: E402
 
-CORNERS = ("tt", "ss_1v7_0c", "ff_1v9_85c")
-COLOURS = {"tt": "tab:blue", "ss_1v7_0c": "tab:orange", "ff_1v9_85c": "tab:green"}
 DEFAULT_RUN = ROOT / "build" / "signoff" / "ttd"
 DEFAULT_WORK = ROOT / "build" / "model_records"
 DEFAULT_DOC = ROOT / "doc" / "model_records.rst"
@@ -49,6 +47,7 @@ def datasheet_plots():
 
 
 SHEET = datasheet_plots()
+CORNERS = SHEET.CORNERS
 
 
 # ----------------------------------------------------------------------
@@ -276,8 +275,8 @@ def plot_thd(records, name, path):
     for corner, record in records.items():
         for index, code in enumerate(THD_CODES):
             axes.semilogx(LEVELS_MVPP, record["thd"][index], styles[code], marker="o", ms=2.5,
-                          color=COLOURS.get(corner), label=f"{corner}, code {code}")
-        axes.semilogx([SWING_MVPP], [record["transistor_thd_dbc"]], "x", ms=8, mew=2, color=COLOURS.get(corner))
+                          color=SHEET.COLOURS.get(corner), label=f"{corner}, code {code}")
+        axes.semilogx([SWING_MVPP], [record["transistor_thd_dbc"]], "x", ms=8, mew=2, color=SHEET.COLOURS.get(corner))
     axes.axhline(THD_LIMIT_DBC, color="tab:red", ls="--", lw=1)
     ticks = [level for level in LEVELS_MVPP if level != 250]
     axes.set_xticks(ticks, [str(level) for level in ticks])
