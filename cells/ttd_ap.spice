@@ -158,10 +158,10 @@ xtfb_0   fb     vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.2
 xtfb_1   fb     vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.29   as=0.29   pd=2.29   ps=2.29
 xtfb_2   fb     vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.29   as=0.29   pd=2.29   ps=2.29
 xtfb_3   fb     vtune  vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=1    ad=0.29   as=0.29   pd=2.29   ps=2.29
-xcfa_0  outp  fa     sky130_fd_pr__cap_mim_m3_1 w=10.2 l=20.4   $ Cf 0.83 pF, 12.5 ns near code 20 at typical
-xcfa_1  outp  fa     sky130_fd_pr__cap_mim_m3_1 w=10.2 l=20.4
-xcfb_0  outn  fb     sky130_fd_pr__cap_mim_m3_1 w=10.2 l=20.4
-xcfb_1  outn  fb     sky130_fd_pr__cap_mim_m3_1 w=10.2 l=20.4
+xcfa_0  outp  fa     sky130_fd_pr__cap_mim_m3_1 w=10.2 l=18.55  $ Cf 0.78 pF, 12.5 ns near code 14 at typical with the drawn stage's 43 fF plate fringe and 64 fF of wiring
+xcfa_1  outp  fa     sky130_fd_pr__cap_mim_m3_1 w=10.2 l=18.55
+xcfb_0  outn  fb     sky130_fd_pr__cap_mim_m3_1 w=10.2 l=18.55
+xcfb_1  outn  fb     sky130_fd_pr__cap_mim_m3_1 w=10.2 l=18.55
 * nmos cascode bias
 xpn      vcasn  vpl    vdd   vdd  sky130_fd_pr__pfet_01v8  w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58    $ cascode bias leg
 xn1      vcasn  vcasn  n1    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ replica of the cascodes

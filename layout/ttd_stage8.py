@@ -103,8 +103,8 @@ AP_UPPER_P = [
 ]
 AP_LOWER  = AP_LOWER_IN + AP_LOWER_OUT
 AP_RES    = [("s1a", "s1b", 9.5), ("s2a", "s2b", 10.0)]         # res_high_po w 0.69, left and right net, l
-AP_CAPS   = [("outp", "fa",  10.2, 20.4), ("outn", "fb",  10.2, 20.4), ("outn", "fb", 10.2, 20.4),
-             ("outp", "fa",  10.2, 20.4), ("outp", "vpb", 5.0,  5.0),  ("outn", "vpb", 5.0, 5.0)]
+AP_CAPS   = [("outp", "fa",  10.2, 18.55), ("outn", "fb",  10.2, 18.55), ("outn", "fb", 10.2, 18.55),
+             ("outp", "fa",  10.2, 18.55), ("outp", "vpb", 5.0,  5.0),  ("outn", "vpb", 5.0, 5.0)]
 CAP_BUSES = ["outp", "fa", "vpb", "fb", "outn"]                  # from the bottom
 SLOTS     = ["vdd", "vpb", "", "outn", "fb", "fa", "outp"]       # risers right of the upper row
 RES_W     = 0.69
