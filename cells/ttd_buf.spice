@@ -78,7 +78,7 @@ xy   yq   y     vdd vdd sky130_fd_pr__pfet_01v8 w={wld} l={ll} m={ny}  mult={ny}
 
 * cascode bias
 * One branch sets both gates. The drop on xrb and the Vsg of xpb over the cascodes' set the load
-* headroom, and the drop also places vcasn. B0 takes 0.2 V from xrb. B1 to B3 take about 60 mV
+* headroom, and the drop also places vcasn. B0 takes about 0.2 V from xrb. B1 to B3 take about 60 mV
 * from it and the rest from xpb, because the resistor's drop grows faster with temperature at ss
 * than the loads' Vdsat does.
 xrb  vdd   vcasn vss     sky130_fd_pr__res_high_po w=0.35 l={lrb}
