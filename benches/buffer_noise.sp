@@ -9,6 +9,8 @@ vdd   vdd   0     {vdd}
 vss   vss   0     0
 xbias iref vbias vcm vdd vss ttd_bias
 xdac  vss vss vss vss vss vss iref vtune vdd vss ttd_dac
+.nodeset v(vtune)=0.67 v(iref)={vdd - 1.3}
+.nodeset v(xbias.ncore)={vdd - 0.8} v(xbias.pcore)={vdd - 1.28} v(xbias.pleg)={vdd - 1.15}
 
 * source, 1 kOhm a side
 * The source resistors are noiseless, so the noise figures are the buffer's own.

@@ -35,31 +35,33 @@ module logic_tb;
   // corners: 0 ss_1v7_0c, 1 tt, 2 ff_1v9_85c
   string corner_name = "tt";
   real   law_exponent = 0.30;   // S8 delay against the tail current: I ** -law_exponent
-  real   law_units_half = 24.3; // tail current, in DAC steps, at which S8 is half a period
+  real   law_units_half = 2.943; // tail current, in code-0 units, at which S8 is half a period
   real   line_mv = 0.0;         // offset at the S8 output, after B0 (the swap leaves it)
   real   latch_mv = 0.0;        // latch offset, referred to its input
 
   // The exponent is least at the slow corner. The currents put the crossing
-  // at codes 58.4, 18.3 and 4.6, near the calibrated codes of the channel,
-  // and make one code 3.3 ns of S8 near code 4 at the fast corner (0.39 ns
-  // near 58 at the slow one).
+  // at codes 51.4, 29.4 and 8.4, near the calibrated codes of the channel.
   task automatic set_corner(int corner);
     if (corner == 0) begin
-      corner_name = "ss_1v7_0c";  law_exponent = 0.25; law_units_half = 64.4;
+      corner_name = "ss_1v7_0c";  law_exponent = 0.25; law_units_half = 6.601;
     end else if (corner == 1) begin
-      corner_name = "tt";         law_exponent = 0.30; law_units_half = 24.3;
+      corner_name = "tt";         law_exponent = 0.30; law_units_half = 2.943;
     end else begin
-      corner_name = "ff_1v9_85c"; law_exponent = 0.35; law_units_half = 10.6;
+      corner_name = "ff_1v9_85c"; law_exponent = 0.35; law_units_half = 1.361;
     end
   endtask
 
-  // code-to-delay law, the only one in the bench. The DAC line gives the tail current in DAC steps:
-  // today's linear DAC with its 6-unit offset leg (10 to 64 units over codes 4
-  // to 58). A DAC whose step is a fixed fraction of its current replaces that
-  // line, e.g. 4/3 ** code[5:3] * (24 + code[2:0]) / 24 in its own unit.
+  // DAC transfer: every code raises the tail current by the same share
+  // (3.74 % at tt, within 0.06 % of geometric over the 64 codes in the
+  // dac_transfer bench)
+  localparam real DAC_STEP = 1.0374;
+
+  // code-to-delay law, the only one in the bench, in units of the code-0 current
   function automatic real s8_delay_ns(real code);
     real units;
-    units = code + 6.0;
+    if (code <= 0.0) code = 0.0;
+    if (code >= 63.0) code = 63.0;
+    units = DAC_STEP ** code;
     return HALF_NS * ((units / law_units_half) ** (-law_exponent));
   endfunction
 
@@ -486,7 +488,7 @@ module logic_tb;
 
     // ---- an offset that drives the first pass to the top of the DAC
     set_corner(0);
-    set_offsets(0.0, 10.0);
+    set_offsets(0.0, 40.0);
     expect_model();
     calibrate(next_phase());
     report("offset_pass_at_63", run_right() && exp_c1 == 63 && exp_c2 < 63,

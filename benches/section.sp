@@ -8,8 +8,9 @@
 vdd   vdd   0     {vdd}
 vss   vss   0     0
 vdut  vddut 0     {vdd}
+vdac  vddac 0     {vdd}
 xbias iref vbias vcm vdd vss ttd_bias
-xdac  b5 b4 b3 b2 b1 b0 iref vtune vdd vss ttd_dac
+xdac  b5 b4 b3 b2 b1 b0 iref vtune vddac vss ttd_dac
 cw_vtune vtune vss 6p
 vb5   b5    vss   0
 vb4   b4    vss   0
@@ -17,6 +18,10 @@ vb3   b3    vss   0
 vb2   b2    vss   0
 vb1   b1    vss   0
 vb0   b0    vss   0
+
+* operating-point hints, mid-range for every code
+.nodeset v(vtune)=0.78 v(iref)={vdd - 1.3}
+.nodeset v(xbias.ncore)={vdd - 0.8} v(xbias.pcore)={vdd - 1.28} v(xbias.pleg)={vdd - 1.15}
 
 * tone on vcm, 1 V differential for .ac, 200 mVpp at the DUT in transient
 eip   ipc   vss   vcm   vss   1
@@ -78,7 +83,7 @@ foreach code $low $high
   op
   let common_mode = 1e3*((v(op) + v(on))/2 - v(vcm))
   let offset = 1e3*(v(op) - v(on))
-  let diode = 1e6*(@m.xdac.xnd_0_0.{$nfet}[id] + @m.xdac.xnd_1_0.{$nfet}[id] + @m.xdac.xnd_2_0.{$nfet}[id] + @m.xdac.xnd_3_0.{$nfet}[id] + @m.xdac.xnd_4_0.{$nfet}[id] + @m.xdac.xnd_5_0.{$nfet}[id])
+  let diode = -1e6*i(vdac)
   let current = -1e6*i(vdut)
   let reference = v(vcm)
   echo "section_vcm_v$tag = $&reference"

@@ -18,6 +18,10 @@ vb2   b2    vss   0
 vb1   b1    vss   {vdd}
 vb0   b0    vss   0
 
+* operating-point hints, mid-range for every code
+.nodeset v(vtune)=0.78 v(iref)={vdd - 1.3}
+.nodeset v(xbias.ncore)={vdd - 0.8} v(xbias.pcore)={vdd - 1.28} v(xbias.pleg)={vdd - 1.15}
+
 * chain of eight sections
 eip   o0p   vss   vcm   vss   1
 ein   o0n   vss   vcm   vss   1

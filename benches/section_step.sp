@@ -21,6 +21,10 @@ vb2   b2    vss   0
 vb1   b1    vss   0
 vb0   b0    vss   0
 
+* operating-point hints, mid-range for every code
+.nodeset v(vtune)=0.78 v(iref)={vdd - 1.3}
+.nodeset v(xbias.ncore)={vdd - 0.8} v(xbias.pcore)={vdd - 1.28} v(xbias.pleg)={vdd - 1.15}
+
 * driven from a section at vcm, loaded by a section
 eip   ip    vss   vcm   vss   1
 ein   in    vss   vcm   vss   1

@@ -45,6 +45,9 @@ def reference_lines(code, vdd):
              "cw_vtune vtune vss 6p"]
     for name, bit in zip(("b5", "b4", "b3", "b2", "b1", "b0"), decks.bits(code, 6)):
         lines.append(f"v{name} {name} vss {vdd * bit:g}")
+    # vtune is close to linear in the code, because the dac is exponential
+    lines.append(f".nodeset v(vtune)={0.62 + 0.0035 * code:.4f} v(iref)={vdd - 1.17:.4f}")
+    lines.append(f".nodeset v(xbias.ncore)={vdd - 0.8:.4f} v(xbias.pcore)={vdd - 1.28:.4f} v(xbias.pleg)={vdd - 1.15:.4f}")
     return "\n".join(lines)
 
 

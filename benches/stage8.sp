@@ -22,6 +22,10 @@ vbb2  bb2   vss   0
 vbb1  bb1   vss   0
 vbb0  bb0   vss   0
 
+* operating-point hints, mid-range for every code
+.nodeset v(vtune)=0.78 v(iref)={vdd - 1.3}
+.nodeset v(xbias.ncore)={vdd - 0.8} v(xbias.pcore)={vdd - 1.28} v(xbias.pleg)={vdd - 1.15}
+
 * source, B0 and the stage
 vsp   sp    0     dc 1.2 ac 0.5
 vsn   sn    0     dc 1.2 ac -0.5

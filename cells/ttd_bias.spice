@@ -50,19 +50,106 @@ xs2      kick   ncore  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as
 xs3      kick   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ holds kick low in operation
 
 * dac reference, buffered from the core loop
-xn3_0    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half length, 5 uA each
+xn3_0    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half length, 5 uA each; 60 uA, so iref recovers fast from a group edge and code 0 sits below the fast-cold crossing
 xn3_1    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3_2    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3_3    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3_0    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58             $ same unit as the dac; 9 of them put 2.2 uA in each dac unit
-xp3_1    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp3_2    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp3_3    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp3_4    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp3_5    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp3_6    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp3_7    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp3_8    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xn3_4    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_5    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_6    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_7    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_8    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_9    iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_10   iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_11   iref   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3_0    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82        $ same unit as the dac; 88 of them put 0.68 uA in each dac unit
+xp3_1    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_2    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_3    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_4    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_5    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_6    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_7    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_8    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_9    iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_10   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_11   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_12   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_13   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_14   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_15   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_16   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_17   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_18   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_19   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_20   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_21   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_22   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_23   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_24   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_25   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_26   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_27   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_28   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_29   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_30   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_31   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_32   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_33   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_34   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_35   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_36   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_37   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_38   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_39   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_40   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_41   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_42   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_43   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_44   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_45   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_46   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_47   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_48   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_49   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_50   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_51   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_52   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_53   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_54   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_55   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_56   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_57   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_58   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_59   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_60   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_61   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_62   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_63   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_64   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_65   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_66   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_67   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_68   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_69   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_70   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_71   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_72   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_73   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_74   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_75   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_76   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_77   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_78   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_79   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_80   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_81   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_82   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_83   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_84   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_85   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_86   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xp3_87   iref   iref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.12 l=3.5 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
 
 * leg reference
 xn4_0    pleg   ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ copies of the core diode unit

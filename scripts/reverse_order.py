@@ -37,6 +37,8 @@ def run(name, pdk, code, reverse):
     deck_text = (ROOT / "benches" / f"{name}.sp").read_text()
     core = (ROOT / "benches" / "channel_core.inc").read_text()
     if reverse:
+        # the section hints name the stages of the normal order
+        core = "\n".join(line for line in core.splitlines() if not (line.startswith(".nodeset") and ".xap" in line))
         channel = (ROOT / "cells" / "ttd_channel.spice").read_text()
         core = core.replace(".include $ROOT/cells/ttd_channel.spice",
                             ".include $ROOT/cells/ttd_channel.spice\n" + reversed_core(channel))
