@@ -255,3 +255,57 @@ through a state of its own, c = x^3 / (1 + s/wc) with its pole at 1 GHz,
 and the quadrature term is b3 (dc/dt) / (3 w3), which is the state's own
 derivative. The channel runs, and code 0 gives -56.0 dBc ("Model records
 of the delay channel", section 4, from the CI run of commit b54d087).
+
+24 Switched-off DAC groups sent every operating point to gmin stepping
+=======================================================================
+
+An earlier build of the exponential DAC, not kept, switched its PMOS groups
+and its diode fingers through series switches. A group that was off left its
+drain at vdd through nothing but leakage, and an off finger left its drain
+and stack nodes near 0 V in the same way. The values of these nodes follow
+the code, so no fixed hint could hold them, and in the channel every
+operating point of every mismatch sample fell back to dynamic gmin stepping:
+a clean-clone CI run of that build took 278 CPU minutes against 95 before.
+The DAC now clamps an off group's drain to vdd and an off finger's to vss,
+so no node floats, and the channel's decks give vtune, the reference nodes
+and each section's pair sources and load-mirror node hints that follow the
+bias code. The operating point of the channel at tt and code 29 converges
+without gmin stepping (power_split bench, ``signoff sim signoff/ttd.toml
+power_split --corner tt``).
+
+25 The fast corner calibrated at code 0
+=======================================
+
+With the exponential DAC and Cf cut for the drawn wiring (section 26 of
+"Open limits and attempts" gives the cut), the channel at ff_1v9_85c
+calibrated at code 0 and the 8-unit stage reached 100 ns at code 2 at the
+ff_1v9_0c crossing (channel and stage8 benches with the DAC reference at
+80 uA), so a pass there had no codes left below it. The sections need about
+a quarter less current at every corner once Cf no longer carries the
+wiring. The DAC reference was cut from 80 to 60 uA, one step of the
+exponent, which moves every crossing up by about eight codes: 8 at
+ff_1v9_85c, 11 at ff_1v9_0c, 29 at tt, 51 at ss_1v7_0c and 53 at
+ss_1v7_85c. vtune still settles within 250 ns after every one-bit step at
+ff_1v9_0c code 0 (167 ns worst, bit 5, vtune_step bench).
+
+26 Line-buffer load headroom at the slow corner
+===============================================
+
+The first 90 uA line buffer, with 16 load fingers of 1.25/0.15, kept only
+49 mV over Vdsat on its loads at ss_1v7_0c with the 200 mVpp swing. The
+loads went to l=0.3, and the cascode bias moved from a 0.2 V resistor drop
+to a short resistor (about 60 mV) and the Vsg of a single 1.25/0.8 PMOS,
+because the resistor's drop grows about 42 % from 0 to 85 C and had left
+the PMOS cascodes 37 mV at ss_1v7_85c. The least headroom is now 61.4 mV at
+ss_1v7_0c and 74.1 mV at ss_1v7_85c (buffer_noise bench).
+
+27 Line-buffer common-mode loop margin and drift
+================================================
+
+With three y units the line buffer's common-mode loop had 59 to 63 degrees
+of phase margin, and when the fixed bleed supplied most of the y current
+the output common mode moved 20 to 34 mV at ff_1v9_85c. The sense devices
+went to 1/4 um with two tail units and four y units, so that the sense pair
+carries half of the y current. The loop gives 77.8 to 82.9 degrees (stability
+bench, bias codes 0 and 63) and the output common mode stays within 4.4 mV
+of vcm (buffer_noise bench).

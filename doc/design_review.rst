@@ -400,3 +400,59 @@ run.
        0.3 ns after clk falls at the gate at the fast corner, so lclk has no
        glitch by construction; the SDC says so.
      - Not covered by a check.
+
+6 Findings of the tuning-law review
+===================================
+
+A loop that would set each section's Gm from the DAC through a replica
+transconductor was reviewed against the channel's mismatch, power and
+settling budgets before the exponential DAC was built. The findings below
+are kept with the run that covers each. Their figures come from the design
+runs named in "Open limits and attempts", sections 2 and 3, unless a row
+names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and result
+   * - G1
+     - A Gm loop passes every error of the shared chain one for one into
+       the delay, where the section's own law divides it by three to four:
+       1.2 % of Gm sigma is 2.25 ns sigma at code 15.
+     - fatal
+     - The loop was not built. The section's law stays, and the DAC's step
+       is a fixed share of its current.
+     - mismatch bench at tt, 2 samples at the typical code 29: 0.68 and
+       1.71 ns (``signoff sim signoff/ttd.toml mismatch --corner tt
+       --samples 2``). bias_chain bench, 30 samples at tt: shared-chain
+       sigma 1.06 to 1.19 % over 13 codes from 0 to 63, against 1.2 %
+       (80 uA reference). The full 30-sample row is judged in CI.
+   * - G2
+     - A replica small enough to track the sections carries an offset of
+       3.3 % of Gm, and five copies cost about 0.37 mW.
+     - serious
+     - Falls with G1.
+     - None needed.
+   * - G3
+     - The loop frees about 0.09 mW, not 0.25 mW, so typical power stays
+       near 5 mW with B1 to B3 at 90 uA.
+     - serious
+     - Power paid from the DAC's dump leg and from Cf cut by the drawn
+       wiring; the power table is rebuilt from the drawn branches.
+     - channel bench at tt: 4.63 mW (met, under the 4.8 mW aim);
+       power_split bench at tt gives the branches ("Open limits and
+       attempts", section 2).
+   * - G4
+     - The loop's gain falls five to six times from ff_1v9_0c at code 5 to
+       ss_1v7_85c at code 63 while the vtune pole moves the other way, so
+       one servo cannot give both its margin and 250 ns of settling.
+     - serious
+     - Falls with G1. vtune settling is shown at both ends.
+     - vtune_step bench on design/crossings.toml, every bit: 167 ns worst
+       at ff_1v9_0c code 0 (bit 5), against 250 ns, with the 60 uA
+       reference. At ss_1v7_85c code 63 the 80 uA reference gave 107 ns.

@@ -57,6 +57,14 @@ The limit is 600 uVrms over 1 to 10 MHz at every corner.
        signoff/ttd.toml section --corner ss_1v7_0c`` on commits 1709837
        and f4944d3): the trims' noise now reaches the outputs with 2.5 %
        more section noise.
+   * - 6
+     - B1 to B3 at about 97 uA each (14/0.25 pairs on 40 uA tails, l=0.3
+       loads), paid for from the DAC's dump leg and a Cf cut by the drawn
+       wiring (section 2).
+     - 514.9 uVrms at tt and 556.9 at ss_1v7_0c (met, under the aim of
+       560), from the channel and noise benches (``signoff sim signoff/ttd.toml BENCH --corner C``) on the circuits of commit a897240, at the calibrated codes 29, 51 and 8; B1 to B3 give 99 to 101 uVrms each at
+       ss_1v7_0c. The buffer's own bench gives 118.6 to 121.3 uVrms a
+       buffer at the locked corners.
 
 In that run the breakdown at ss_1v7_0c is 398 uVrms from S8, 268 from S4,
 189 from S2, 136 from S1, 126 from B0, 177 to 180 from each of B1 to B3
@@ -104,6 +112,28 @@ corner's calibration and not for power, gives each sense pair a half-unit
 tail in place of a quarter unit: 5.29 mW at tt in the clean-clone CI run of
 commit 1709837 (the load reference stays at one unit; a two-unit reference
 would have cost about 0.16 mW more).
+
+Attempt 3 cut Cf from 0.85 to 0.78 pF a side at tt, by the drawn stage's
+wiring and its plates' fringe coupling, which the extraction adds to Cf
+(105 fF on each section output, 43 to 46 fF of it to the section's own
+follower), removed the DAC's dump leg with the linear DAC, and gave B1 to B3
+about 97 uA each. The calibrated section current at tt fell from 164 to
+132 uA. The channel draws 4.63 mW at tt, 5.87 mW at ss_1v7_0c and 4.95 mW
+at ff_1v9_85c, from the channel and noise benches (``signoff sim signoff/ttd.toml BENCH --corner C``) on the circuits of commit a897240, at the calibrated codes 29, 51 and 8. The row and the 4.8 mW aim are met. The
+power_split bench gives the branches at tt (table below, ``signoff sim
+signoff/ttd.toml power_split --corner tt``, 4.626 mW in all).
+
+=============================== ==========
+Branch                          Current
+=============================== ==========
+15 sections (S8, S4, S2, S1)    1977 uA
+B0                              95 uA
+B1 to B3                        290 uA
+output followers                78 uA
+bias core, VCM, DAC reference   88 uA
+DAC and vtune diode             42 uA
+total                           2570 uA
+=============================== ==========
 
 3 Calibration accuracy at the fast corner
 =========================================
@@ -324,6 +354,16 @@ and 4 put 64 and 10 units on vtune at ss_1v7_0c and ff_1v9_85c). The next attemp
 is a DAC whose step grows with its current (for example a coarse
 exponential segment times a fine linear one), which the binary search
 accepts because it needs only a monotonic code.
+
+Attempt 5 is that DAC. Its code sets the tail current in steps of 3.68 to
+3.77 % at tt over a span of 10.1 (dac_transfer bench), so one code moves
+the 8-unit stage by about 1.1 to 1.3 ns at every corner. With the 90 uA line
+buffers and the smaller Cf of section 2, the code-15 errors are 1.98, 1.06
+and 1.78 ns, the worst code errors 0.34, 0.62 and 0.57 ns and
+gd15_variation 11.00, 10.36 and 11.55 % at tt, ss_1v7_0c and ff_1v9_85c,
+from the channel and noise benches (``signoff sim signoff/ttd.toml BENCH --corner C``) on the circuits of commit a897240, at the calibrated codes 29, 51 and 8. function, cal_delay and gd15_variation are met at
+every corner. The RMS delay error over the 16 codes is 1.54, 2.86 and
+2.72 % of a step.
 
 4 Delay error with mismatch
 ===========================

@@ -19,14 +19,14 @@ The table below gives the locked rows with the reworked section common-mode loop
 
 | Row | Limit | tt | ss_1v7_0c | ff_1v9_85c | Status |
 |---|---|---|---|---|---|
-| function_tt, function (code-15 delay error, transient) | 5 ns | 1.69 ns | 0.02 ns | 6.91 ns | pending at ff_1v9_85c |
+| function_tt, function (code-15 delay error, transient) | 5 ns | 1.98 ns | 1.06 ns | 1.78 ns | met |
 | cal_time | 10 us | 7.50 us | 7.50 us | 7.50 us | met |
-| cal_delay (worst code, phase delay at 5 MHz) | 5 ns | 0.31 ns | 0.91 ns | 4.99 ns | met |
-| gd15_variation | 12 % | 10.71 % | 9.89 % | 12.08 % | pending at ff_1v9_85c |
-| gain_spread | 1.0 dB | 0.24 dB | 0.57 dB | 0.83 dB | met |
-| power (tt only) | 5 mW | 5.29 mW | 7.81 mW | 4.97 mW | pending |
+| cal_delay (worst code, phase delay at 5 MHz) | 5 ns | 0.34 ns | 0.62 ns | 0.57 ns | met |
+| gd15_variation | 12 % | 11.00 % | 10.36 % | 11.55 % | met |
+| gain_spread | 1.0 dB | 0.01 dB | 0.43 dB | 0.59 dB | met |
+| power (tt only) | 5 mW | 4.63 mW | 5.87 mW | 4.95 mW | met |
 | thd | -36 dBc | -50.2 dBc | -49.9 dBc | -50.6 dBc | met |
-| noise | 600 uVrms | 580.7 uVrms | 630.8 uVrms | 563.0 uVrms | pending at ss_1v7_0c |
+| noise | 600 uVrms | 514.9 uVrms | 556.9 uVrms | | met at tt and ss_1v7_0c; ff_1v9_85c from CI |
 | mismatch_delay (30 samples, tt only) | 5 ns | 2.49 ns worst (sample 9), all 30 samples under 5 ns | | | met |
 | latch_offset (30 samples, tt only) | 1 ns | 0.70 ns | | | met |
 | section_cmfb_stability | 60 deg | 79.6 deg | 81.8 deg | 78.8 deg | met |
@@ -40,7 +40,21 @@ The table below gives the locked rows with the reworked section common-mode loop
 | logic_bench, logic_reset (Icarus, once) | 0, 0 | 0 cases missed, 0 unknown outputs | | | met |
 | flow_setup_slack, flow_hold_slack, flow_violations (stock OpenROAD flow, sky130hd, worst of slow and fast, 5 % derate) | 0 ns, 0 ns, 0 | 74.57 ns, 0.163 ns, 0 | | | met |
 
-The calibration settles at bias code 18 at tt, 58 at ss_1v7_0c and 4 at ff_1v9_85c (8 before the loop rework, when a trial was sampled before the sections' common mode had settled). At ff_1v9_85c one code moves the 8-unit stage by about 3 to 4 ns, so the function and gd15_variation rows there now rest on the DAC's step (finding F11 of the design review). After calibration the stages are within 0.07 ns of n/8 of S8 at tt (stage errors 0.01, -0.04 and -0.07 ns for S1, S2 and S4), and within 0.36 and 0.38 ns at ss_1v7_0c and ff_1v9_85c.
+The rows for function, cal_delay, gd15_variation, gain_spread, power and noise above come from the channel and noise benches (`signoff sim signoff/ttd.toml BENCH --corner C`) on the circuits of commit a897240, the others from the CI run named above. The clean-clone CI run of this release judges them all again.
+
+The DAC's transfer is exponential. Each code raises the sections' tail current by the same share, 3.68 to 3.77 % at tt over a span of 10.1 (dac_transfer bench), because a section's delay moves only as the tail current to the power 0.25 to 0.4: a linear DAC gave the search a step of 3 to 4 ns of the 8-unit stage at the fast corner and ran out of codes at the slow-hot one. Bits b5 to b3 are an exponent that switches cumulative PMOS groups of 28 to 192 units, and bits b2 to b0 a mantissa that takes fingers out of the vtune diode, so the mantissa acts on the diode and not on PMOS units. No idle current is steered. The calibration settles at bias code 29 at tt, 51 at ss_1v7_0c and 8 at ff_1v9_85c, and the 8-unit stage reaches 100 ns at codes 11 and 53 at the crossings ff_1v9_0c and ss_1v7_85c. One code moves the 8-unit stage by 0.9 to 1.3 ns at every corner, and the RMS delay error over the 16 codes is 1.54, 2.86 and 2.72 % of a step at tt, ss_1v7_0c and ff_1v9_85c. After calibration the stages are within 0.31 ns of n/8 of S8 at tt (stage errors 0.08, 0.19 and 0.31 ns for S1, S2 and S4), and within 0.60 and 0.05 ns at ss_1v7_0c and ff_1v9_85c.
+
+The channel draws 2.57 mA at tt (4.63 mW). The power_split bench gives its branches from the operating point at the calibrated code, in the table below (`signoff sim signoff/ttd.toml power_split --corner tt`).
+
+| Branch | Current at tt |
+|---|---|
+| 15 sections (S8, S4, S2, S1), 132 uA each | 1977 uA |
+| B0 | 95 uA |
+| B1 to B3 | 290 uA |
+| output followers | 78 uA |
+| bias core, VCM and the 60 uA DAC reference | 88 uA |
+| DAC groups and vtune diode | 42 uA |
+| total | 2570 uA |
 
 The drawn 8-unit stage measures 1376.8 x 69.46 um (95,630 um2), with 9.39 pF of extracted capacitance in all (the capacitors of build/extracted/ttd_stage8.spice from `make wire-estimates`), most of it between the supplies. Its picture is doc/ttd_stage8_layout.png, made by `make layout-picture`.
 
