@@ -199,3 +199,28 @@ The drawn stage's row, stage8_gain_match, is 0.1126, 0.2927 and 0.1493 dB at
 tt, ss_1v7_0c and ff_1v9_85c in the run of 66d0357, as in the clean-clone
 CI run of commit 1709837. No file that configuration reads was changed, and
 its configuration was not run on commit 01e2279 here.
+
+5 Run with the exponential DAC
+==============================
+
+The clean-clone CI run of commit aef8b3d (``time bash .ci/run``, empty
+HOME, 8 cores, nothing else on the machine) was green, with SIGNOFF PASS
+for both configurations, but took 35.3 minutes and 156.0 CPU minutes
+(150.7 user, 5.3 system), over the budget of 120 CPU minutes and the aim of
+30 minutes. The spec group of ttd took 1260 s against 892 s in the run of
+66d0357, and the faults group 236 s. Summed over the run folders of the
+spec group (first to last file written in each, six runs at a time), the
+channel bench took 35.2 minutes over its three corners, the 30 mismatch
+samples 41.7 (1.4 to 1.9 minutes each), thd 11.9, stability 10.2, noise
+7.6, the model bench 6.3, latch 4.4 and the flow 2.2.
+
+The operating points no longer fall back to gmin stepping (design failure
+24 of "Design failures and fixes"), so the growth is in the cost of each
+analysis. The DAC went from 130 to 568 transistors and the bias cell from
+108 to 195 (shared-chain units repeated one instance each, because copies
+made with m share one mismatch draw, and decoders for the exponent and
+mantissa), about a fifth more devices in the channel, and every channel
+deck evaluates them at every point. The run is therefore over budget, and
+the next change must bring it back under 120 CPU minutes without weakening
+a bench, for example with fewer, larger shared units in the DAC where the
+matching allows. Those levers have not been tried.

@@ -15,7 +15,7 @@ bias reference (constant gm, start-up, VCM 1.25 V) -> DAC, buffers, followers
 
 ## 2 Results
 
-The table below gives the locked rows with the reworked section common-mode loop. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The figures come from `time bash .ci/run` in a clean clone of commit cd9f27c with an empty HOME on 2026-12-23, alone on an 8-core machine: green, SIGNOFF OPEN for signoff/ttd.toml and SIGNOFF PASS for signoff/ttd_stage8.toml, in 22.7 minutes and 103.6 CPU minutes (user plus system), against a budget of 120 CPU minutes and 30 minutes. The channel bench took 5.5, 12.3 and 8.2 minutes at tt, ss_1v7_0c and ff_1v9_85c on one thread each, and `make setup channel` in a fresh clone of commit 66d0357 took 6.4 minutes. Every figure of the channel's rows equals that of the sign-off run of commit 01e2279 but the mismatch samples, which moved by 0.0073 ns at most ("CI time", in doc/, gives both runs side by side and where the time goes). The logic, flow and model rows were first run in that CI run. Rows not yet met stand, with their reasons, in `signoff/pending`, and "Open limits and attempts" (doc/) records the attempts on them and the calibration with mismatch. The datasheet (doc/datasheet.rst) gives every row at every corner.
+The table below gives the locked rows with the exponential DAC, the 90 uA line buffers and Cf cut by the drawn wiring. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The figures come from `time bash .ci/run` in a clean clone of commit aef8b3d with an empty HOME on 2026-12-23, alone on an 8-core machine: green, SIGNOFF PASS for signoff/ttd.toml (22 of 22 rows) and for signoff/ttd_stage8.toml, in 35.3 minutes and 156.0 CPU minutes (150.7 user, 5.3 system). That is over the budget of 120 CPU minutes and the 30-minute aim ("CI time", in doc/, section 5). The channel bench took 8.3, 15.2 and 11.7 minutes at tt, ss_1v7_0c and ff_1v9_85c on one thread each. Items not yet built stand, with their reasons, in `signoff/pending`, and "Open limits and attempts" (doc/) records the attempts and the calibration with mismatch. The datasheet (doc/datasheet.rst) has not been rebuilt from this run.
 
 | Row | Limit | tt | ss_1v7_0c | ff_1v9_85c | Status |
 |---|---|---|---|---|---|
@@ -25,22 +25,22 @@ The table below gives the locked rows with the reworked section common-mode loop
 | gd15_variation | 12 % | 11.00 % | 10.36 % | 11.55 % | met |
 | gain_spread | 1.0 dB | 0.01 dB | 0.43 dB | 0.59 dB | met |
 | power (tt only) | 5 mW | 4.63 mW | 5.87 mW | 4.95 mW | met |
-| thd | -36 dBc | -50.2 dBc | -49.9 dBc | -50.6 dBc | met |
-| noise | 600 uVrms | 514.9 uVrms | 556.9 uVrms | | met at tt and ss_1v7_0c; ff_1v9_85c from CI |
-| mismatch_delay (30 samples, tt only) | 5 ns | 2.49 ns worst (sample 9), all 30 samples under 5 ns | | | met |
+| thd | -36 dBc | -48.2 dBc | -50.6 dBc | -48.2 dBc | met |
+| noise | 600 uVrms | 514.9 uVrms | 556.9 uVrms | 516.9 uVrms | met |
+| mismatch_delay (30 samples, tt only) | 5 ns | 1.71 ns worst (sample 1), all 30 samples under 5 ns | | | met |
 | latch_offset (30 samples, tt only) | 1 ns | 0.70 ns | | | met |
-| section_cmfb_stability | 60 deg | 79.6 deg | 81.8 deg | 78.8 deg | met |
-| buffer_stability, buffer_cmfb_stability | 60 deg | 90.3, 76.0 deg | 90.2, 76.0 deg | 90.6, 78.0 deg | met |
-| bias_startup | 2 us | 1.24 us | 1.78 us | 0.75 us | met |
+| section_cmfb_stability | 60 deg | 79.2 deg | 81.5 deg | 78.4 deg | met |
+| buffer_stability, buffer_cmfb_stability | 60 deg | 90.9, 76.0 deg | 90.6, 76.0 deg | 91.0, 78.1 deg | met |
+| bias_startup | 2 us | 1.19 us | 1.86 us | 1.02 us | met |
 | code_drift (own row, calibrated code against benches/calibrated_codes.txt) | 1 code | 0 | 0 | 0 | met |
-| stage8_gain_match (extracted ttd_stage8) | 1.0 dB | 0.113 dB | 0.293 dB | 0.149 dB | met |
+| stage8_gain_match (extracted ttd_stage8) | 1.0 dB | 0.012 dB | 0.175 dB | 0.331 dB | met |
 | ttd_stage8 DRC (KLayout and Magic) and LVS | | clean, match | | | met |
-| model_agreement (code-15 delay, model against transistors) | 3 % | 1.23 % | 1.28 % | 1.00 % | met |
-| dynamic_range (stretch, model) | 44 dB | 34.1 dB | 34.1 dB | 32.3 dB | unmet, a stretch row that gates nothing |
+| model_agreement (code-15 delay, model against transistors) | 3 % | 0.81 % | 0.97 % | 0.63 % | met |
+| dynamic_range (stretch, model) | 44 dB | 35.2 dB | 35.4 dB | 33.6 dB | unmet, a stretch row that gates nothing |
 | logic_bench, logic_reset (Icarus, once) | 0, 0 | 0 cases missed, 0 unknown outputs | | | met |
 | flow_setup_slack, flow_hold_slack, flow_violations (stock OpenROAD flow, sky130hd, worst of slow and fast, 5 % derate) | 0 ns, 0 ns, 0 | 74.57 ns, 0.163 ns, 0 | | | met |
 
-The rows for function, cal_delay, gd15_variation, gain_spread, power and noise above come from the channel and noise benches (`signoff sim signoff/ttd.toml BENCH --corner C`) on the circuits of commit a897240, the others from the CI run named above. The clean-clone CI run of this release judges them all again.
+The design runs before it (`signoff sim signoff/ttd.toml BENCH --corner C` on the circuits of commit a897240) gave the same channel and noise figures.
 
 The DAC's transfer is exponential. Each code raises the sections' tail current by the same share, 3.68 to 3.77 % at tt over a span of 10.1 (dac_transfer bench), because a section's delay moves only as the tail current to the power 0.25 to 0.4: a linear DAC gave the search a step of 3 to 4 ns of the 8-unit stage at the fast corner and ran out of codes at the slow-hot one. Bits b5 to b3 are an exponent that switches cumulative PMOS groups of 28 to 192 units, and bits b2 to b0 a mantissa that takes fingers out of the vtune diode, so the mantissa acts on the diode and not on PMOS units. No idle current is steered. The calibration settles at bias code 29 at tt, 51 at ss_1v7_0c and 8 at ff_1v9_85c, and the 8-unit stage reaches 100 ns at codes 11 and 53 at the crossings ff_1v9_0c and ss_1v7_85c. One code moves the 8-unit stage by 0.9 to 1.3 ns at every corner, and the RMS delay error over the 16 codes is 1.54, 2.86 and 2.72 % of a step at tt, ss_1v7_0c and ff_1v9_85c. After calibration the stages are within 0.31 ns of n/8 of S8 at tt (stage errors 0.08, 0.19 and 0.31 ns for S1, S2 and S4), and within 0.60 and 0.05 ns at ss_1v7_0c and ff_1v9_85c.
 
@@ -56,7 +56,7 @@ The channel draws 2.57 mA at tt (4.63 mW). The power_split bench gives its branc
 | DAC groups and vtune diode | 42 uA |
 | total | 2570 uA |
 
-The drawn 8-unit stage measures 1376.8 x 69.46 um (95,630 um2), with 9.39 pF of extracted capacitance in all (the capacitors of build/extracted/ttd_stage8.spice from `make wire-estimates`), most of it between the supplies. Its picture is doc/ttd_stage8_layout.png, made by `make layout-picture`.
+The drawn 8-unit stage measured 1376.8 x 69.46 um (95,630 um2) with 9.39 pF of extracted capacitance in all before Cf was cut, and 93,081 um2 with 9.32 pF after it (the capacitors of build/extracted/ttd_stage8.spice from `make wire-estimates`), most of it between the supplies. Its picture is doc/ttd_stage8_layout.png, made by `make layout-picture`.
 
 ![ttd_stage8 layout](doc/ttd_stage8_layout.png)
 
