@@ -455,4 +455,5 @@ names another.
      - Falls with G1. vtune settling is shown at both ends.
      - vtune_step bench on design/crossings.toml, every bit: 167 ns worst
        at ff_1v9_0c code 0 (bit 5), against 250 ns, with the 60 uA
-       reference. At ss_1v7_85c code 63 the 80 uA reference gave 107 ns.
+       reference, and 124 ns worst at ss_1v7_85c code 63 (bit 5, ``--at
+       base_code=63``).
