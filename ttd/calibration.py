@@ -9,9 +9,10 @@ from ttd import readers
 
 CODES_FILE = Path(__file__).resolve().parents[1] / "benches" / "calibrated_codes.txt"
 
-# block of each noise source, from its instance path in the channel core; a
-# stage's sections and switches count together, because the drawn stage is flat
-BLOCKS = (
+# block of each device of the signal path, from its instance path in the
+# channel core; a stage's sections and switches count together, because the
+# drawn stage is flat
+SIGNAL_BLOCKS = (
     ("s8", r"^xcore\.xs8\."),
     ("s4", r"^xcore\.xs4\."),
     ("s2", r"^xcore\.xs2\."),
@@ -21,8 +22,15 @@ BLOCKS = (
     ("b2", r"^xcore\.xb2\."),
     ("b3", r"^xcore\.xb3\."),
     ("followers", r"^xcore\.xsf\."),
-    ("bias", r"^xcore\.x(bias|dac)\."),
 )
+
+# noise sources by block; the reference and the DAC count together
+BLOCKS = SIGNAL_BLOCKS + (("bias", r"^xcore\.x(bias|dac)\."),)
+
+
+def block_of(path, blocks=BLOCKS):
+    """Block name of an instance path, or 'other'."""
+    return next((block for block, pattern in blocks if re.match(pattern, path)), "other")
 
 
 def read_codes(path=CODES_FILE):
@@ -77,8 +85,7 @@ def noise_breakdown(plot):
         path = device_path(name)
         if path is None:
             continue
-        block = next((block for block, pattern in BLOCKS if re.match(pattern, path)), "other")
-        power[block] += float(abs(value[0])) ** 2
+        power[block_of(path)] += float(abs(value[0])) ** 2
 
     # The blocks must account for the whole, or a kind of device was missed.
     covered = math.sqrt(sum(power.values()))

@@ -4,19 +4,10 @@
 import re
 from pathlib import Path
 
-from ttd import readers
+from ttd import calibration, readers
 
-# block of each device, from its instance path in the channel core
-BLOCKS = (
-    ("s8", r"^xcore\.xs8\."),
-    ("s4", r"^xcore\.xs4\."),
-    ("s2", r"^xcore\.xs2\."),
-    ("s1", r"^xcore\.xs1\."),
-    ("b0", r"^xcore\.xb0\."),
-    ("b1", r"^xcore\.xb1\."),
-    ("b2", r"^xcore\.xb2\."),
-    ("b3", r"^xcore\.xb3\."),
-    ("followers", r"^xcore\.xsf\."),
+# block of each device on the supply, from its instance path in the channel core
+BLOCKS = calibration.SIGNAL_BLOCKS + (
     ("bias", r"^xcore\.xbias\."),
     ("dac", r"^xcore\.xdac\."),
     ("latch", r"^xcore\.xlatch\."),
@@ -56,14 +47,6 @@ def supply_terminals(listing, supply="vdd"):
     return found
 
 
-def block_of(device):
-    """Block name of a device path, or 'other'."""
-    for block, pattern in BLOCKS:
-        if re.match(pattern, device):
-            return block
-    return "other"
-
-
 def supply_split(listing, op_raw, source="vdd", supply="vdd"):
     """Supply current of each block in uA, with the source's own total under 'total'."""
     plot = readers.read_raw(op_raw)[0]
@@ -71,7 +54,7 @@ def supply_split(listing, op_raw, source="vdd", supply="vdd"):
     currents["other"] = 0.0
     for device, kind in supply_terminals(listing, supply):
         vector = f"i(@m.{device}[id])" if kind == "m" else f"i(@r.{device}[i])"
-        currents[block_of(device)] += abs(float(readers.vector(plot, vector)[0].real))
+        currents[calibration.block_of(device, BLOCKS)] += abs(float(readers.vector(plot, vector)[0].real))
     total = -float(readers.vector(plot, f"i({source})")[0].real)
 
     # the devices must account for the whole supply current, or a kind of device was missed
