@@ -265,7 +265,7 @@ drain at vdd through nothing but leakage, and an off finger left its drain
 and stack nodes near 0 V in the same way. The values of these nodes follow
 the code, so no fixed hint could hold them, and in the channel every
 operating point of every mismatch sample fell back to dynamic gmin stepping:
-a clean-clone CI run of that build took 278 CPU minutes against 95 before.
+a clean-clone CI run of that build (commit 300173c, on a branch that was not kept) took 278 CPU minutes against 95 before.
 The DAC now clamps an off group's drain to vdd and an off finger's to vss,
 so no node floats, and the channel's decks give vtune, the reference nodes
 and each section's pair sources and load-mirror node hints that follow the
@@ -279,8 +279,8 @@ power_split --corner tt``).
 With the exponential DAC and Cf cut for the drawn wiring (section 26 of
 "Open limits and attempts" gives the cut), the channel at ff_1v9_85c
 calibrated at code 0 and the 8-unit stage reached 100 ns at code 2 at the
-ff_1v9_0c crossing (channel and stage8 benches with the DAC reference at
-80 uA), so a pass there had no codes left below it. The sections need about
+ff_1v9_0c crossing (channel and stage8 benches, extracted 8-unit stage, on
+the circuits of commit a897240 with the DAC reference at 80 uA), so a pass there had no codes left below it. The sections need about
 a quarter less current at every corner once Cf no longer carries the
 wiring. The DAC reference was cut from 80 to 60 uA, one step of the
 exponent, which moves every crossing up by about eight codes: 8 at
@@ -309,3 +309,29 @@ went to 1/4 um with two tail units and four y units, so that the sense pair
 carries half of the y current. The loop gives 77.8 to 82.9 degrees (stability
 bench, bias codes 0 and 63) and the output common mode stays within 4.4 mV
 of vcm (buffer_noise bench).
+
+28 Smaller failures of the exponential DAC build
+================================================
+
+The failures below were met while the DAC was sized, in the DAC's own
+benches at tt unless stated (dac_transfer, vtune_step, bias_chain, and
+whole-channel operating-point decks that were not committed).
+
+- A mantissa of 32 - m equal diode fingers gave steps of 3.2 to 4.0 %. The
+  mantissa is thermometer-decoded and its finger widths are graded, so each
+  step is the same share of the current.
+- The stacked diode and a lone 1 um tail follow different laws, so the
+  steps drifted from 4.1 to 3.4 % across the codes. The exponent sheds
+  diode fingers too, and the group and finger sizes were fitted from the
+  transfer at tt.
+- With 2.12/7 units a group edge kicked iref by up to 64 mV, and vtune took
+  427 ns to settle at ss_1v7_85c. The units are 2.12/3.5, which gave 107 ns
+  with the 80 uA reference.
+- The buffers' common-mode hint of 1.02 V sent ss_1v7_0c to gmin stepping.
+  It is 0.87 V, between the tt and ss_1v7_0c values.
+- ngspice fails a deck whose .nodeset names a missing instance, so the
+  8-unit stage's hints use its extraction's net names, and
+  scripts/reverse_order.py drops the section hints of the reversed order.
+- With 60 replica tails the bias_chain bench read 1.26 % at code 0, mostly
+  the replicas' own mismatch. It measures 375, the channel's own count of
+  2/1 tail units on vtune.

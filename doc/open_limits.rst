@@ -62,7 +62,7 @@ The limit is 600 uVrms over 1 to 10 MHz at every corner.
        loads), paid for from the DAC's dump leg and a Cf cut by the drawn
        wiring (section 2).
      - 514.9 uVrms at tt and 556.9 at ss_1v7_0c (met, under the aim of
-       560), from the channel and noise benches (``signoff sim signoff/ttd.toml BENCH --corner C``) on the circuits of commit a897240, at the calibrated codes 29, 51 and 8; B1 to B3 give 99 to 101 uVrms each at
+       560), from the channel and noise benches (``signoff sim signoff/ttd.toml BENCH --corner C``) on the circuits of commit a897240 with the extracted 8-unit stage, at the calibrated codes 29, 51 and 8; B1 to B3 give 99 to 101 uVrms each at
        ss_1v7_0c. The buffer's own bench gives 118.6 to 121.3 uVrms a
        buffer at the locked corners.
 
@@ -119,7 +119,7 @@ wiring and its plates' fringe coupling, which the extraction adds to Cf
 follower), removed the DAC's dump leg with the linear DAC, and gave B1 to B3
 about 97 uA each. The calibrated section current at tt fell from 164 to
 132 uA. The channel draws 4.63 mW at tt, 5.87 mW at ss_1v7_0c and 4.95 mW
-at ff_1v9_85c, from the channel and noise benches (``signoff sim signoff/ttd.toml BENCH --corner C``) on the circuits of commit a897240, at the calibrated codes 29, 51 and 8. The row and the 4.8 mW aim are met. The
+at ff_1v9_85c, from the channel and noise benches (``signoff sim signoff/ttd.toml BENCH --corner C``) on the circuits of commit a897240 with the extracted 8-unit stage, at the calibrated codes 29, 51 and 8. The row and the 4.8 mW aim are met. The
 power_split bench gives the branches at tt (table below, ``signoff sim
 signoff/ttd.toml power_split --corner tt``, 4.626 mW in all).
 
@@ -361,7 +361,7 @@ the 8-unit stage by about 1.1 to 1.3 ns at every corner. With the 90 uA line
 buffers and the smaller Cf of section 2, the code-15 errors are 1.98, 1.06
 and 1.78 ns, the worst code errors 0.34, 0.62 and 0.57 ns and
 gd15_variation 11.00, 10.36 and 11.55 % at tt, ss_1v7_0c and ff_1v9_85c,
-from the channel and noise benches (``signoff sim signoff/ttd.toml BENCH --corner C``) on the circuits of commit a897240, at the calibrated codes 29, 51 and 8. function, cal_delay and gd15_variation are met at
+from the channel and noise benches (``signoff sim signoff/ttd.toml BENCH --corner C``) on the circuits of commit a897240 with the extracted 8-unit stage, at the calibrated codes 29, 51 and 8. function, cal_delay and gd15_variation are met at
 every corner. The RMS delay error over the 16 codes is 1.54, 2.86 and
 2.72 % of a step.
 
