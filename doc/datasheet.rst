@@ -13,7 +13,9 @@ sections each switch between a plain reference path and a delay path, so the
 delay holds across the band instead of being a phase that is right at one
 frequency. At start-up a StrongARM latch and a successive-approximation
 search tune the transconductance of every section through a 6-bit current
-DAC, so that each section delays the 5 MHz tone by 12.5 ns.
+DAC, so that each section delays the 5 MHz tone by 12.5 ns. The bias code
+is set once after each release of reset and then held, so the channel must
+be calibrated again after a change of temperature or supply (section 7).
 
 The channel has the following features:
 
@@ -21,6 +23,9 @@ The channel has the following features:
   code 0.
 - Calibration of 7.5 us from reset release, with two searches of opposite
   input polarity so that the offsets of the line and the latch cancel.
+- An exponential DAC, in which every code raises the sections' tail current
+  by the same share, 3.7 % at tt, so that one code moves the 8-unit stage by
+  0.9 to 1.3 ns at each corner of the sign-off.
 - A unity-gain buffer after each of the first three stages, so that every
   stage is driven from a low impedance and sees the same load at every code.
 - An input buffer of gain 0.5, which halves the swing on the line to keep
@@ -30,12 +35,11 @@ The channel has the following features:
 - The 8-unit stage drawn by a klayout.db script, DRC and LVS clean, and
   simulated from its extraction in every channel bench.
 
-Every figure of this datasheet comes from the project's sign-off of commit
-cd9f27c, a clean-clone CI run (``bash .ci/run``) on 2026-12-23 that ended in
-SIGNOFF OPEN for signoff/ttd.toml and SIGNOFF PASS for
-signoff/ttd_stage8.toml. The typical curves come from the clean-clone CI run
-of commit f452b78 on the same day, whose channel figures are the same to the
-printed digit.
+The figures of this datasheet come from the project's sign-off of commit
+aef8b3d, a clean-clone CI run (``bash .ci/run``) on 2026-12-23 that ended in
+SIGNOFF PASS for both signoff/ttd.toml and signoff/ttd_stage8.toml, unless a
+table names another run. The typical curves of section 8 show the earlier
+design of commit f452b78, with the linear DAC, and are not yet redrawn.
 
 2 Block diagram
 ===============
@@ -81,11 +85,12 @@ The top cell ``ttd_channel`` has the pins below, in its subcircuit's order.
        the 1-unit stage. The pins take effect once cal_done is high.
    * - clk
      - in
-     - 5 MHz calibration clock, rising edge at the tone's rising zero
-       crossing.
+     - 5 MHz calibration clock, rising edge within 1.5 ns of the tone's
+       rising zero crossing (section 4).
    * - rst_n
      - in
-     - Reset, active low. Calibration starts at its release.
+     - Reset, active low. Calibration starts at its release, and must be run
+       again after a change of temperature or supply (section 7).
    * - cal_done
      - out
      - High once the bias code is final.
@@ -120,9 +125,21 @@ from 0 V over 1 us and rst_n is released at the end of the ramp.
    * - Calibration tone
      - 400 mVpp differential at 5 MHz, present while calibration runs
    * - Calibration clock (clk)
-     - 5 MHz, 2 ns edges, mid-edge at the tone's rising zero crossing
+     - 5 MHz, 2 ns edges, mid-edge within 1.5 ns either side of the tone's
+       rising zero crossing at inp and inn
    * - Logic levels (code, clk, rst_n)
      - 0 V and vdd
+
+The clk tolerance follows from the search, which places the 8-unit stage's
+output zero crossing on the latch's sampling instant. An offset of the clk
+edge from the tone's zero crossing therefore moves the 8-unit stage's delay
+by the same amount and code c by about c/8 of it, and a late edge lengthens
+every code. The function row's worst figure, 1.98 ns at tt in run A
+(section 5), leaves 3.02 ns of its 5 ns limit, which code 15 uses up at an
+offset of 1.6 ns, so the tolerance is 1.5 ns. It includes any difference of
+the logic's latch-clock delay from the 1 ns that the figures assume
+(section 7). The benches place the mid-edge on the zero crossing of the
+source voltage, ahead of the 1 kOhm a side.
 
 The sign-off runs the three corners below. The last column gives the kit's
 resistor and capacitor library of each corner.
@@ -155,7 +172,8 @@ resistor and capacitor library of each corner.
 5 Electrical characteristics
 ============================
 
-The runs that made the figures of this section are listed below.
+The runs that made the figures of this section and of sections 6 to 9 are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -166,15 +184,26 @@ The runs that made the figures of this section are listed below.
      - Verdict
    * - A
      - ``signoff run -j 6 signoff/ttd.toml`` in the clean-clone CI run of
-       commit cd9f27c, 2026-12-23
-     - SIGNOFF OPEN (every failure on the pending list)
+       commit aef8b3d, 2026-12-23
+     - SIGNOFF PASS
    * - B
      - ``signoff run -j 6 signoff/ttd_stage8.toml`` in the same CI run
      - SIGNOFF PASS
+   * - C
+     - ``signoff sim signoff/ttd.toml stability --corner C`` at the three
+       corners on the sources of commit be25225, 2026-12-24, with the bench
+       changed in a copy (not committed) to run B0's cases alone, S8's
+       select tied to vdd and a B1 on S8's output
+     - design run, not a sign-off
    * - D
      - ``signoff run signoff/ttd.toml`` in the clean-clone CI run of commit
        f452b78, 2026-12-23, read by ``make datasheet-plots`` for the curves
+       of section 8
      - SIGNOFF OPEN
+   * - E
+     - ``signoff sim signoff/ttd.toml power_split --corner tt`` on the
+       circuits of commit a897240, 2026-12-23
+     - design run, not a sign-off
 
 The source of each figure is given as follows. "Schematic" means every block
 from its SPICE schematic. "Schematic, S8 extracted" means the 8-unit stage
@@ -187,8 +216,8 @@ most of its blocks are not drawn.
 
 Every row locked in signoff/ttd.limits.toml and signoff/ttd_stage8.limits.toml
 is given below, with its figure at each corner it is locked at. A blank
-corner is one at which the row is not locked. A row that misses its limit at
-a corner is pending (section 10).
+corner is one at which the row is not locked. Every locked row is met, and
+the stretch row dynamic_range is printed without gating the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -205,10 +234,10 @@ a corner is pending (section 10).
      - Run
      - Status
    * - function_tt
-     - code-15 delay against code 0 in transient after calibration, error
-       from 187.5 ns
+     - code-15 delay against code 0 in transient after calibration, error from
+       187.5 ns
      - 5 max
-     - 1.692
+     - 1.98
      -
      -
      - ns
@@ -218,39 +247,39 @@ a corner is pending (section 10).
    * - function
      - as function_tt
      - 5 max
-     - 1.692
-     - 0.02
-     - 6.9147
+     - 1.98
+     - 1.06
+     - 1.78
      - ns
      - schematic, S8 extracted
      - A
-     - pending at ff_1v9_85c
+     - met
    * - cal_time
      - rst_n release to cal_done
      - 10 max
-     - 7.5007
-     - 7.501
-     - 7.5007
+     - 7.50
+     - 7.50
+     - 7.50
      - us
      - schematic, S8 extracted
      - A
      - met
    * - cal_delay
-     - worst over the codes of the phase delay at 5 MHz less 12.5 ns x
-       code, after calibration
+     - worst over the codes of the phase delay at 5 MHz less 12.5 ns x code,
+       after calibration
      - 5 max
-     - 0.3122
-     - 0.9093
-     - 4.9888
+     - 0.34
+     - 0.62
+     - 0.57
      - ns
      - schematic, S8 extracted
      - A
      - met
    * - mismatch_delay
-     - as cal_delay, 30 mismatch samples at the typical bias code 18, worst
+     - as cal_delay, 30 mismatch samples at the typical bias code 29, worst
        sample
      - 5 max
-     - 2.4934 (sample 9)
+     - 1.71 (sample 1)
      -
      -
      - ns
@@ -258,22 +287,22 @@ a corner is pending (section 10).
      - A
      - met
    * - gd15_variation
-     - code-15 group delay against code 0, max less min over 2.5 to
-       7.5 MHz, over its value at 5 MHz
+     - code-15 group delay against code 0, max less min over 2.5 to 7.5 MHz,
+       over its value at 5 MHz
      - 12 max
-     - 10.7132
-     - 9.8918
-     - 12.0784
+     - 11.00
+     - 10.36
+     - 11.55
      - \%
      - schematic, S8 extracted
      - A
-     - pending at ff_1v9_85c
+     - met
    * - gain_spread
      - max less min of the gain at 5 MHz over the 16 codes
      - 1.0 max
-     - 0.2416
-     - 0.572
-     - 0.8337
+     - 0.01
+     - 0.43
+     - 0.59
      - dB
      - schematic, S8 extracted
      - A
@@ -281,9 +310,9 @@ a corner is pending (section 10).
    * - thd
      - 200 mVpp differential at 5 MHz, code 15
      - -36 max
-     - -50.154
-     - -49.946
-     - -50.614
+     - -48.2
+     - -50.6
+     - -48.2
      - dBc
      - schematic, S8 extracted
      - A
@@ -291,28 +320,28 @@ a corner is pending (section 10).
    * - noise
      - differential output noise from .noise, 1 to 10 MHz, code 15
      - 600 max
-     - 580.67
-     - 630.8
-     - 562.95
+     - 514.9
+     - 556.9
+     - 516.9
      - uVrms
      - schematic, S8 extracted
      - A
-     - pending at ss_1v7_0c
+     - met
    * - power
      - supply power after calibration, calibration idle
      - 5 max
-     - 5.289
+     - 4.63
      -
      -
      - mW
      - schematic, S8 extracted
      - A
-     - pending
+     - met
    * - latch_offset
      - latch input offset over the slope of the S8 output at its zero
        crossing, 30 mismatch samples, worst sample
      - 1 max
-     - 0.7024 (sample 15)
+     - 0.70
      -
      -
      - ns
@@ -320,23 +349,23 @@ a corner is pending (section 10).
      - A
      - met
    * - section_cmfb_stability
-     - phase margin of the section's common-mode loop, worse of bias codes
-       0 and 63
+     - phase margin of the section's common-mode loop, worse of bias codes 0
+       and 63
      - 60 min
-     - 79.59
-     - 81.78
-     - 78.81
+     - 79.2
+     - 81.5
+     - 78.4
      - deg
      - schematic
      - A
      - met
    * - buffer_stability
-     - phase margin of the buffer's differential loop, worse of bias codes
-       0 and 63, loaded by S8
+     - phase margin of the buffer's differential loop, worse of bias codes 0
+       and 63, loaded by S8 on its reference path
      - 60 min
-     - 90.31
-     - 90.19
-     - 90.57
+     - 90.9
+     - 90.6
+     - 91.0
      - deg
      - schematic, S8 extracted
      - A
@@ -344,20 +373,20 @@ a corner is pending (section 10).
    * - buffer_cmfb_stability
      - phase margin of the buffer's common-mode loop, as buffer_stability
      - 60 min
-     - 75.95
-     - 76.03
-     - 78.01
+     - 76.0
+     - 76.0
+     - 78.1
      - deg
      - schematic, S8 extracted
      - A
      - met
    * - bias_startup
-     - end of the supply ramp to the reference current within 5 % of its
-       final value, from zero current
+     - end of the supply ramp to the reference current within 5 % of its final
+       value, from zero current
      - 2 max
-     - 1.2425
-     - 1.7775
-     - 0.7475
+     - 1.19
+     - 1.86
+     - 1.02
      - us
      - schematic
      - A
@@ -365,9 +394,9 @@ a corner is pending (section 10).
    * - model_agreement
      - model against transistors, code-15 delay at 5 MHz
      - 3 max
-     - 1.2324
-     - 1.2823
-     - 1.0033
+     - 0.81
+     - 0.97
+     - 0.63
      - \%
      - model
      - A
@@ -375,9 +404,9 @@ a corner is pending (section 10).
    * - dynamic_range (stretch)
      - 200 mVpp differential over the 1 to 10 MHz noise floor
      - 44 min
-     - 34.135
-     - 34.13
-     - 32.289
+     - 35.2
+     - 35.4
+     - 33.6
      - dB
      - model
      - A
@@ -403,10 +432,10 @@ a corner is pending (section 10).
      - A
      - met
    * - flow_setup_slack
-     - stock OpenROAD flow on sky130hd, worst setup slack at slow and fast,
-       5 % derate
+     - stock OpenROAD flow on sky130hd, worst setup slack at slow and fast, 5
+       % derate
      - 0 min
-     - 74.5676
+     - 74.57
      -
      -
      - ns
@@ -416,7 +445,7 @@ a corner is pending (section 10).
    * - flow_hold_slack
      - as flow_setup_slack, hold
      - 0 min
-     - 0.1628
+     - 0.163
      -
      -
      - ns
@@ -434,16 +463,46 @@ a corner is pending (section 10).
      - A
      - met
    * - stage8_gain_match
-     - delay path less reference path of S8, gain at 5 MHz, at the bias
-       code that puts the delay path 100 ns behind
+     - delay path less reference path of S8, gain at 5 MHz, at the bias code
+       that puts the delay path 100 ns behind
      - 1.0 max
-     - 0.1126
-     - 0.2927
-     - 0.1493
+     - 0.012
+     - 0.175
+     - 0.331
      - dB
      - extracted
      - B
      - met
+
+The buffer rows cover B0 and B1 with S8 on its reference path, as the
+stability bench ties its select low, and with S8's output unloaded. In
+calibration and at codes 8 to 15, S8 is on its delay path, and B0's
+common-mode loop then has less margin, below the rows' 60 degrees at
+ss_1v7_0c at both bias codes and at tt at bias code 63. The rows do not
+cover that load. Run C gives B0's margins with S8 on its delay path and B1
+on its output in the table below (schematic, S8 extracted). Both loops stay
+stable on either path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - B0 loop, S8 on its delay path (run C)
+     - tt
+     - ss_1v7_0c
+     - ff_1v9_85c
+   * - common-mode, bias code 0 (deg)
+     - 60.6
+     - 59.7
+     - 64.9
+   * - common-mode, bias code 63 (deg)
+     - 59.9
+     - 59.4
+     - 64.5
+   * - differential, worse of bias codes 0 and 63 (deg)
+     - 84.7
+     - 84.6
+     - 85.0
 
 The configuration signoff/ttd.toml adds one row of its own, code_drift, which
 checks that the calibrated code of the channel bench equals the code that
@@ -462,29 +521,17 @@ and they come from the same transient and code sweep.
      - ss_1v7_0c
      - ff_1v9_85c
    * - calibrated bias code
-     - 18
-     - 58
-     - 4
-   * - gain at 5 MHz, code 0 (dB)
-     - -7.92
-     - -7.57
-     - -8.98
-   * - gain at 5 MHz, code 15 (dB)
-     - -7.68
-     - -7.00
-     - -9.81
-   * - code-15 phase delay at 5 MHz, code sweep (ns)
-     - 187.81
-     - 186.59
-     - 192.49
-   * - code-15 delay in transient (ns)
-     - 189.19
-     - 187.52
-     - 194.41
-   * - S4, S2, S1 delay less n/8 of S8's (ns)
-     - -0.07, -0.04, 0.01
-     - 0.36, 0.14, 0.08
-     - -0.38, -0.16, -0.02
+     - 29
+     - 51
+     - 8
+   * - RMS delay error over the 16 codes (% of a 12.5 ns step)
+     - 1.54
+     - 2.86
+     - 2.72
+   * - worst of S4, S2 and S1 against n/8 of S8's delay (ns)
+     - 0.31
+     - 0.60
+     - 0.05
 
 The noise of this channel is an estimate from .noise at a fixed code. The
 latch and the logic are clocked only while calibrating, and ngspice has no
@@ -496,7 +543,7 @@ periodic noise analysis.
 The channel bench prints the supply power at every corner, from the
 transient after calibration (code 0, calibration idle, the latch clock
 stopped). The row is locked at tt alone, and the other two corners are given
-for the design.
+for the design. The supply current is the power over the supply voltage.
 
 .. list-table::
    :header-rows: 1
@@ -507,27 +554,53 @@ for the design.
      - Supply current (mA)
      - Row
    * - tt
-     - 5.289
-     - 2.94
-     - 5 mW max, pending
+     - 4.63
+     - 2.57
+     - 5 mW max, met
    * - ss_1v7_0c
-     - 7.8135
-     - 4.60
+     - 5.87
+     - 3.45
      -
    * - ff_1v9_85c
-     - 4.9723
-     - 2.62
+     - 4.95
+     - 2.61
      -
 
 The power figures are from run A (schematic, S8 extracted). The slow corner
-draws the most because its calibrated code, 58, runs the most section
+draws the most because its calibrated code, 51, runs the most section
 current.
+
+Run E splits the supply current at tt by branch, from the operating point at
+the calibrated code 29, as the table below gives. It totals 4.626 mW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Branch
+     - Current at tt (uA)
+   * - 15 sections (S8, S4, S2, S1), 132 uA each
+     - 1977
+   * - B0
+     - 95
+   * - B1 to B3
+     - 290
+   * - output followers
+     - 78
+   * - bias core, VCM and the 60 uA DAC reference
+     - 88
+   * - DAC groups and vtune diode
+     - 42
+   * - total
+     - 2570
 
 7 Calibration and its timing
 ============================
 
 Calibration starts when rst_n rises and runs on the rising and falling edges
-of clk. The sequence is listed below with the times of run A at tt.
+of clk. The sequence is listed below. Its times follow from the cycle counts
+at 5 MHz, and run A gives cal_done 7.50 us after the release at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -535,7 +608,7 @@ of clk. The sequence is listed below with the times of run A at tt.
 
    * - Step
      - Cycles
-     - Time after rst_n release at tt
+     - Time after rst_n release
    * - rst_n synchronised to clk
      - 2
      - 0 to 0.4 us
@@ -562,38 +635,54 @@ clears the bit under trial. Each trial is applied on the falling edge that
 registers the previous decision, which leaves it 1.5 periods to settle
 before the rising edge that samples it.
 
-Run A gives the trials and calibrated codes below. At every corner both
-passes tried the same codes. The applied code lies one below the last trial,
-so both passes cleared the last bit and ended on the same code, as expected
-of a run without mismatch.
+The latch samples on the rising edge of lclk, which the logic gates from
+clk. The channel decks run the logic in Icarus through ngspice's d_cosim
+and give that instance no output delay, so ngspice's default of 1 ns stands
+for the logic's path from clk to lclk. The bridges around it add 100 ps at
+the input and a 200 ps edge at the output. Every delay figure of this
+datasheet assumes that 1 ns path. A built logic with another delay moves the
+latch's sampling instant, and so every code, as an offset of clk does
+(section 4).
+
+Run A gives the calibrated codes below. They are those of
+benches/calibrated_codes.txt, at which the thd and noise benches run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 40 18 20
+   :widths: 34 33 33
 
    * - Corner
-     - Trials of each pass
      - Applied code
      - cal_time
    * - tt
-     - 32, 16, 24, 20, 18, 19
-     - 18
-     - 7.5007 us
+     - 29
+     - 7.50 us
    * - ss_1v7_0c
-     - 32, 48, 56, 60, 58, 59
-     - 58
-     - 7.501 us
+     - 51
+     - 7.50 us
    * - ff_1v9_85c
-     - 32, 16, 8, 4, 6, 5
-     - 4
-     - 7.5007 us
+     - 8
+     - 7.50 us
 
-The calibrated codes 18, 58 and 4 are those of benches/calibrated_codes.txt,
-at which the thd and noise benches run. At ff_1v9_85c one code moves the
-8-unit stage by about 3 to 4 ns, so a search that ends one code from the
-ideal leaves code 15 5 to 7 ns long, which is why the function row misses
-there. Calibration with mismatch is a design run outside CI, and its
-results are recorded in "Open limits and attempts", section 6.
+The DAC raises the sections' current by 3.7 % a code, so one code moves the
+8-unit stage by 0.9 to 1.3 ns at each corner, and code 15 by 15/8 of that.
+Calibration with mismatch is a design run outside CI. It has not been run
+with the exponential DAC (section 10), and its earlier results are recorded
+in "Open limits and attempts", section 6.
+
+The bias code is set once after each release of rst_n and then held. It
+does not follow temperature or supply, while the delay of a section at a
+held code moves with both. A code held while the die cools from 85 to 0 C at
+the fast corner fails the 5 ns delay row. The 8-unit stage reaches its
+100 ns at bias code 11 at ff_1v9_0c ("Design failures and fixes", section
+25), three codes above the 8 that calibration sets at ff_1v9_85c, and three
+codes of 0.9 to 1.3 ns of the 8-unit stage leave code 15 about 5 to 7 ns
+long. That figure is an estimate from those two runs, not a run of the
+channel with a held code. Calibration must therefore be run again after the
+temperature or the supply changes, by pulsing rst_n low with the tone and
+clk present. The logic resets at once on the low level. Until cal_done rises
+again, 7.5 us after the release, the delay code is held at 8 and the bias
+code moves, so the output is not a delayed echo.
 
 8 Typical curves
 ================
@@ -606,6 +695,11 @@ The script reads the raw files with the project's readers and writes the
 PNG files of doc/datasheet/. Each title names the commit of the run and the
 corner.
 
+Run D is of the earlier design, with the linear DAC, Cf of 0.85 pF and the
+first line buffers, calibrated at bias codes 18, 58 and 4. The curves have
+not been redrawn for the current design, so they show its shapes only, and
+sections 5 to 7 give its figures.
+
 8.1 Delay against code
 ----------------------
 
@@ -617,8 +711,8 @@ corner's calibrated code, with its error from 12.5 ns x code below and the
 .. figure:: datasheet/delay_code.png
    :alt: delay against code at tt, ss_1v7_0c and ff_1v9_85c
 
-   Delay against code, run D (commit f452b78), tt, ss_1v7_0c and
-   ff_1v9_85c, schematic with S8 extracted.
+   Delay against code, run D (commit f452b78, linear DAC), tt, ss_1v7_0c
+   and ff_1v9_85c, schematic with S8 extracted.
 
 8.2 Group delay against frequency
 ---------------------------------
@@ -627,13 +721,13 @@ The figure below gives the group delay of all 16 codes relative to code 0
 from 0.5 to 20 MHz at tt, from the code sweep of run D (30 points a
 decade). The band of the gd15_variation row is shaded. The group delay of
 code 0 itself (B0, the reference paths and the followers) is 18.9 ns at
-0.5 MHz at tt, and the curves leave it out.
+0.5 MHz at tt in run D, and the curves leave it out.
 
 .. figure:: datasheet/group_delay_tt.png
    :alt: group delay of the 16 codes against frequency at tt
 
-   Group delay against code 0, run D (commit f452b78), tt, schematic with
-   S8 extracted.
+   Group delay against code 0, run D (commit f452b78, linear DAC), tt,
+   schematic with S8 extracted.
 
 8.3 Gain against code
 ---------------------
@@ -645,8 +739,8 @@ includes B0's gain of 0.5 (-6 dB), the switches and the followers.
 .. figure:: datasheet/gain_code.png
    :alt: gain against code at tt, ss_1v7_0c and ff_1v9_85c
 
-   Gain against code, run D (commit f452b78), tt, ss_1v7_0c and
-   ff_1v9_85c, schematic with S8 extracted.
+   Gain against code, run D (commit f452b78, linear DAC), tt, ss_1v7_0c
+   and ff_1v9_85c, schematic with S8 extracted.
 
 8.4 Output noise density
 ------------------------
@@ -659,8 +753,9 @@ integral over the band, the figure of the noise row.
 .. figure:: datasheet/noise_density.png
    :alt: output noise density at tt, ss_1v7_0c and ff_1v9_85c
 
-   Output noise density at code 15, run D (commit f452b78), tt, ss_1v7_0c
-   and ff_1v9_85c, schematic with S8 extracted.
+   Output noise density at code 15, run D (commit f452b78, linear DAC and
+   first line buffers), tt, ss_1v7_0c and ff_1v9_85c, schematic with S8
+   extracted.
 
 8.5 Calibration transient
 -------------------------
@@ -674,38 +769,43 @@ the bits' edges.
 .. figure:: datasheet/calibration_tt.png
    :alt: bias code, rst_n and cal_done against time at tt
 
-   Calibration, run D (commit f452b78), tt, schematic with S8 extracted.
+   Calibration, run D (commit f452b78, linear DAC, calibrated at bias code
+   18), tt, schematic with S8 extracted.
 
 8.6 THD against input level
 ---------------------------
 
 The figure below gives THD at 5 MHz against the differential input level at
-codes 0, 8 and 15 and the three corners, from the Verilog-A model with the
-block parameters that the model bench fitted in the clean-clone CI run of
-commit b54d087, drawn by ``make model-records`` (scripts/model_records.py).
-The crosses are the transistors' figures of the THD row in the same run.
-"Model records of the delay channel" gives the figures as tables, with the
-delay and group delay of every code, the output noise spectrum and the
-dynamic range at each corner. At tt the transistors give -74.1, -62.2 and
--37.7 dBc at code 15 and 50, 100 and 400 mVpp, against -74.4, -62.3 and
--38.2 dBc from the model, and -49.3 dBc at code 8 and -52.5 dBc at code 0
-at 200 mVpp, against -49.9 and -56.0 dBc (thd decks of the cd9f27c run
-with the level or the code changed, not committed). The model reads code 0
-about 3.5 dB low. It has no distortion term for the switches, which is the
-likely cause, but that was not isolated.
+codes 0, 8 and 15 and the three corners, from the Verilog-A model of the
+earlier design with the block parameters that the model bench fitted in the
+clean-clone CI run of commit b54d087, drawn by ``make model-records``
+(scripts/model_records.py). The crosses are the transistors' figures of the
+THD row in the same run. "Model records of the delay channel" gives the
+figures as tables, with the delay and group delay of every code, the output
+noise spectrum and the dynamic range at each corner. At tt the transistors
+give -74.1, -62.2 and -37.7 dBc at code 15 and 50, 100 and 400 mVpp, against
+-74.4, -62.3 and -38.2 dBc from the model, and -49.3 dBc at code 8 and -52.5
+dBc at code 0 at 200 mVpp, against -49.9 and -56.0 dBc (thd decks of the
+cd9f27c run with the level or the code changed, not committed). The model
+reads code 0 about 3.5 dB low. It has no distortion term for the switches,
+which is the likely cause, but that was not isolated.
 
 .. figure:: datasheet/thd_level.png
    :alt: THD against input level at codes 0, 8 and 15
 
-   THD against input level, model fitted in the CI run of commit b54d087,
-   tt, ss_1v7_0c and ff_1v9_85c.
+   THD against input level, model fitted in the CI run of commit b54d087
+   (linear DAC, Cf of 0.85 pF, first line buffers), tt, ss_1v7_0c and
+   ff_1v9_85c.
 
 9 Layout of the 8-unit stage
 ============================
 
 The 8-unit stage with its switches is drawn by layout/ttd_stage8.py (klayout.db)
 as eight sections in one row, each section's capacitor pair common-centroid.
-The table below gives its figures from run B.
+The table below gives its figures. The size is the bounding box of the GDS
+that ``make layout`` writes from the script of commit be25225, unchanged
+since Cf was cut, and the extracted capacitance is the sum of the capacitors
+that ``make wire-estimates`` extracted from that layout.
 
 .. list-table::
    :header-rows: 1
@@ -714,34 +814,33 @@ The table below gives its figures from run B.
    * - Figure
      - Value
    * - Size
-     - 1376.8 x 69.46 um (95,628 um2)
-   * - DRC (KLayout and Magic)
+     - 1376.8 x 67.6 um (93,081 um2)
+   * - DRC (KLayout and Magic), run B
      - no violation
-   * - LVS (Netgen)
-     - 1250 devices and 9 ports match
-   * - Extracted wiring
-     - 9386 fF, capacitance only
-   * - stage8_gain_match
-     - 0.1126, 0.2927 and 0.1493 dB at tt, ss_1v7_0c and ff_1v9_85c, at
-       bias codes 18, 55 and 5
+   * - LVS (Netgen), run B
+     - match
+   * - Extracted capacitance
+     - 9.32 pF, capacitance only, most of it between the supplies
+   * - stage8_gain_match, run B
+     - 0.012, 0.175 and 0.331 dB at tt, ss_1v7_0c and ff_1v9_85c
 
 The picture below shows the whole stage above one section drawn six times
 larger. It was made by ``make layout-picture`` from the layout script of
-commit 1709837, which is unchanged up to commit cd9f27c, so it shows the
+commit add6142, which is unchanged up to commit aef8b3d, so it shows the
 stage of run B.
 
 .. figure:: ttd_stage8_layout.png
    :alt: layout of ttd_stage8
 
-   ttd_stage8 and one of its sections, layout of commit 1709837 (as in
+   ttd_stage8 and one of its sections, layout of commit add6142 (as in
    run B).
 
-10 Rows still pending
-=====================
+10 Items still pending
+======================
 
-The rows and parts below stand in signoff/pending, and no release is cut
-while one does. The reasons are given in short. "Open limits and attempts"
-records each attempt on them.
+Every locked row is met in run A. The items below stand in
+signoff/pending, and no release is cut while one does. The reasons are
+given in short, and "Open limits and attempts" records the runs behind them.
 
 .. list-table::
    :header-rows: 1
@@ -749,31 +848,16 @@ records each attempt on them.
 
    * - Item
      - Reason
-   * - noise
-     - 630.8 uVrms at ss_1v7_0c against 600. B1 to B3 give 174 to 188 uVrms
-       each, against 140 uVrms budgeted for all four buffers, and the
-       reworked common-mode trims add 2.5 % to the section noise.
-   * - function
-     - 6.91 ns at ff_1v9_85c against 5. One code moves the 8-unit stage by
-       3 to 4 ns at the bottom of the DAC's range, so the code step decides
-       the error.
-   * - gd15_variation
-     - 12.08 % at ff_1v9_85c against 12, at the calibrated code 4, where
-       each section runs slower than 12.5 ns. It follows the DAC step of the
-       function row.
-   * - power
-     - 5.29 mW at tt against 5. The drawn stage adds about 60 fF of wiring
-       to each section output, and the DAC draws all 69 units at every code.
    * - calibration_mismatch
-     - In the calibration with mismatch (26 of 50 samples, commit 1709837),
-       1 of 10 samples at tt and 1 of 6 at ss_1v7_85c miss 5 ns, and 5 of
-       the 6 at ss_1v7_85c end a pass at code 63. The other 24 samples were
-       not run, for time.
+     - Calibration with mismatch has not been run with the exponential DAC.
+       With the linear DAC, 26 of its 50 samples ran, and 1 of 10 at tt and
+       1 of 6 at ss_1v7_85c missed 5 ns.
    * - review:C1
-     - The DAC's span leaves about 5 codes at ss_1v7_85c, less than three
-       sigma of the 8-unit stage's offset, and its step at ff_1v9_0c is
-       coarser than 1.5 %.
+     - The 8-unit stage reaches 100 ns at bias codes 11 and 53 at the
+       crossings ff_1v9_0c and ss_1v7_85c, which leaves 11 and 10 codes for
+       the spread of the two passes. The S8 output offset that sets that
+       spread is about 12 mV sigma against its 5 mV budget, so a pass at
+       ss_1v7_85c can still end at code 63.
    * - crossings
-     - ``make crossings`` has not been run since the section common-mode
-       loop rework, and before it the section loop had a loop gain below one
-       at bias code 63 at three crossings.
+     - ``make crossings`` has not been run with the exponential DAC. Only the
+       stage8 and vtune_step benches ran at ff_1v9_0c and ss_1v7_85c.

@@ -15,7 +15,7 @@ bias reference (constant gm, start-up, VCM 1.25 V) -> DAC, buffers, followers
 
 ## 2 Results
 
-The table below gives the locked rows with the exponential DAC, the 90 uA line buffers and Cf cut by the drawn wiring. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The figures come from `time bash .ci/run` in a clean clone of commit aef8b3d with an empty HOME on 2026-12-23, alone on an 8-core machine: green, SIGNOFF PASS for signoff/ttd.toml (22 of 22 rows) and for signoff/ttd_stage8.toml, in 35.3 minutes and 156.0 CPU minutes (150.7 user, 5.3 system). That is over the budget of 120 CPU minutes and the 30-minute aim ("CI time", in doc/, section 5). The channel bench took 8.3, 15.2 and 11.7 minutes at tt, ss_1v7_0c and ff_1v9_85c on one thread each. Items not yet built stand, with their reasons, in `signoff/pending`, and "Open limits and attempts" (doc/) records the attempts and the calibration with mismatch. The datasheet (doc/datasheet.rst) has not been rebuilt from this run.
+The table below gives the locked rows with the exponential DAC, the 90 uA line buffers and Cf cut by the drawn wiring. The 8-unit stage is simulated from its layout's extraction (capacitance only) in every channel bench, and the other blocks from their schematics, with wire loads in S4, S2 and S1 generated from that extraction. The figures come from `time bash .ci/run` in a clean clone of commit aef8b3d with an empty HOME on 2026-12-23, alone on an 8-core machine: green, SIGNOFF PASS for signoff/ttd.toml (22 of 22 rows) and for signoff/ttd_stage8.toml, in 35.3 minutes and 156.0 CPU minutes (150.7 user, 5.3 system). That is over the budget of 120 CPU minutes and the 30-minute aim ("CI time", in doc/, section 5). The channel bench took 8.3, 15.2 and 11.7 minutes at tt, ss_1v7_0c and ff_1v9_85c on one thread each. Items not yet built stand, with their reasons, in `signoff/pending`, and "Open limits and attempts" (doc/) records the attempts and the calibration with mismatch. The datasheet (doc/datasheet.rst) gives the figures of this run, and its typical curves still show the earlier design with the linear DAC.
 
 | Row | Limit | tt | ss_1v7_0c | ff_1v9_85c | Status |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The table below gives the locked rows with the exponential DAC, the 90 uA line b
 | mismatch_delay (30 samples, tt only) | 5 ns | 1.71 ns worst (sample 1), all 30 samples under 5 ns | | | met |
 | latch_offset (30 samples, tt only) | 1 ns | 0.70 ns | | | met |
 | section_cmfb_stability | 60 deg | 79.2 deg | 81.5 deg | 78.4 deg | met |
-| buffer_stability, buffer_cmfb_stability | 60 deg | 90.9, 76.0 deg | 90.6, 76.0 deg | 91.0, 78.1 deg | met |
+| buffer_stability, buffer_cmfb_stability (B0 and B1 loaded by S8 on its reference path) | 60 deg | 90.9, 76.0 deg | 90.6, 76.0 deg | 91.0, 78.1 deg | met |
 | bias_startup | 2 us | 1.19 us | 1.86 us | 1.02 us | met |
 | code_drift (own row, calibrated code against benches/calibrated_codes.txt) | 1 code | 0 | 0 | 0 | met |
 | stage8_gain_match (extracted ttd_stage8) | 1.0 dB | 0.012 dB | 0.175 dB | 0.331 dB | met |
@@ -41,6 +41,10 @@ The table below gives the locked rows with the exponential DAC, the 90 uA line b
 | flow_setup_slack, flow_hold_slack, flow_violations (stock OpenROAD flow, sky130hd, worst of slow and fast, 5 % derate) | 0 ns, 0 ns, 0 | 74.57 ns, 0.163 ns, 0 | | | met |
 
 The design runs before it (`signoff sim signoff/ttd.toml BENCH --corner C` on the circuits of commit a897240) gave the same channel and noise figures.
+
+The buffer rows do not cover B0 with S8 on its delay path, as in calibration and at codes 8 to 15. With S8's select high and B1 on its output, B0's common-mode loop has 60.6 and 59.9 degrees at bias codes 0 and 63 at tt, 59.7 and 59.4 at ss_1v7_0c and 64.9 and 64.5 at ff_1v9_85c (schematic, S8 extracted), below the rows' 60 degrees at ss_1v7_0c and at tt at code 63 (`signoff sim signoff/ttd.toml stability --corner C` on the sources of commit be25225 with the bench changed in a copy, not committed; run C of the datasheet, section 5). The loop stays stable on either path.
+
+The bias code is set once after each release of rst_n and held, and it does not follow temperature or supply. A code set at ff_1v9_85c and held while the die cools to 0 C fails the 5 ns delay row (an estimate from the crossing runs, datasheet section 7), so calibration must be run again (rst_n pulsed, with the tone and clk present) after the temperature or supply changes. The clk edge must lie within 1.5 ns of the tone's rising zero crossing at the pins, and the delay figures assume 1 ns from clk to the latch clock in the logic, the d_cosim default that the decks leave in place (datasheet, sections 4 and 7).
 
 The DAC's transfer is exponential. Each code raises the sections' tail current by the same share, 3.68 to 3.77 % at tt over a span of 10.1 (dac_transfer bench), because a section's delay moves only as the tail current to the power 0.25 to 0.4: a linear DAC gave the search a step of 3 to 4 ns of the 8-unit stage at the fast corner and ran out of codes at the slow-hot one. Bits b5 to b3 are an exponent that switches cumulative PMOS groups of 28 to 192 units, and bits b2 to b0 a mantissa that takes fingers out of the vtune diode, so the mantissa acts on the diode and not on PMOS units. No idle current is steered. The calibration settles at bias code 29 at tt, 51 at ss_1v7_0c and 8 at ff_1v9_85c, and the 8-unit stage reaches 100 ns at codes 11 and 53 at the crossings ff_1v9_0c and ss_1v7_85c. One code moves the 8-unit stage by 0.9 to 1.3 ns at every corner, and the RMS delay error over the 16 codes is 1.54, 2.86 and 2.72 % of a step at tt, ss_1v7_0c and ff_1v9_85c. After calibration the stages are within 0.31 ns of n/8 of S8 at tt (stage errors 0.08, 0.19 and 0.31 ns for S1, S2 and S4), and within 0.60 and 0.05 ns at ss_1v7_0c and ff_1v9_85c.
 
@@ -106,7 +110,7 @@ The project needs these tools of the machine image: ngspice 45 (with d_cosim and
 
 | Document | Contents |
 |---|---|
-| [doc/datasheet.rst](doc/datasheet.rst) | datasheet: pins, operating conditions, electrical characteristics, power, calibration timing, typical curves and layout of the sign-off run of commit f452b78 |
+| [doc/datasheet.rst](doc/datasheet.rst) | datasheet: pins, operating conditions, electrical characteristics, power, calibration timing and layout of the sign-off run of commit aef8b3d, with typical curves of the earlier design of commit f452b78 |
 | doc/model_records.rst | the model's long records at each corner, generated by `make model-records` |
 | doc/design_review.rst | findings of the plan reviews, their fixes and the runs that cover them |
 | doc/open_limits.rst | rows not met yet, with each attempt, its figure and its run |
