@@ -432,8 +432,8 @@ the stretch row dynamic_range is printed without gating the sign-off.
      - A
      - met
    * - flow_setup_slack
-     - stock OpenROAD flow on sky130hd, worst setup slack at slow and fast, 5
-       % derate
+     - stock OpenROAD flow on sky130hd, worst setup slack at slow and fast,
+       5 % derate
      - 0 min
      - 74.57
      -

@@ -42,7 +42,7 @@ The table below gives the locked rows with the exponential DAC, the 90 uA line b
 
 The design runs before it (`signoff sim signoff/ttd.toml BENCH --corner C` on the circuits of commit a897240) gave the same channel and noise figures.
 
-The buffer rows do not cover B0 with S8 on its delay path, as in calibration and at codes 8 to 15. With S8's select high and B1 on its output, B0's common-mode loop has 60.6 and 59.9 degrees at bias codes 0 and 63 at tt, 59.7 and 59.4 at ss_1v7_0c and 64.9 and 64.5 at ff_1v9_85c (schematic, S8 extracted), below the rows' 60 degrees at ss_1v7_0c and at tt at code 63 (`signoff sim signoff/ttd.toml stability --corner C` on the sources of commit be25225 with the bench changed in a copy, not committed; run C of the datasheet, section 5). The loop stays stable on either path.
+The buffer rows do not cover B0 with S8 on its delay path, as in calibration and at codes 8 to 15. With S8's select high and B1 on its output, B0's common-mode loop has less margin, below the rows' 60 degrees at ss_1v7_0c and at tt at bias code 63, and stays stable on either path (schematic, S8 extracted; run C and its table in the datasheet, section 5).
 
 The bias code is set once after each release of rst_n and held, and it does not follow temperature or supply. A code set at ff_1v9_85c and held while the die cools to 0 C fails the 5 ns delay row (an estimate from the crossing runs, datasheet section 7), so calibration must be run again (rst_n pulsed, with the tone and clk present) after the temperature or supply changes. The clk edge must lie within 1.5 ns of the tone's rising zero crossing at the pins, and the delay figures assume 1 ns from clk to the latch clock in the logic, the d_cosim default that the decks leave in place (datasheet, sections 4 and 7).
 
