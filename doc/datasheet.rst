@@ -85,8 +85,9 @@ The top cell ``ttd_channel`` has the pins below, in its subcircuit's order.
        the 1-unit stage. The pins take effect once cal_done is high.
    * - clk
      - in
-     - 5 MHz calibration clock, rising edge within 1.5 ns of the tone's
-       rising zero crossing (section 4).
+     - 5 MHz calibration clock, rising edge on the tone's rising zero
+       crossing: within 1.5 ns of it at the three sign-off corners, an
+       estimate, and less early at ff, 1.9 V, 0 C (section 4).
    * - rst_n
      - in
      - Reset, active low. Calibration starts at its release, and must be run
@@ -125,21 +126,37 @@ from 0 V over 1 us and rst_n is released at the end of the ramp.
    * - Calibration tone
      - 400 mVpp differential at 5 MHz, present while calibration runs
    * - Calibration clock (clk)
-     - 5 MHz, 2 ns edges, mid-edge within 1.5 ns either side of the tone's
-       rising zero crossing at inp and inn
+     - 5 MHz, 2 ns edges, mid-edge on the tone's rising zero crossing at inp
+       and inn; 1.5 ns either side at the three sign-off corners, an
+       estimate; an edge 1.5 ns early fails the delay row at ff, 1.9 V, 0 C
    * - Logic levels (code, clk, rst_n)
      - 0 V and vdd
 
-The clk tolerance follows from the search, which places the 8-unit stage's
-output zero crossing on the latch's sampling instant. An offset of the clk
-edge from the tone's zero crossing therefore moves the 8-unit stage's delay
-by the same amount and code c by about c/8 of it, and a late edge lengthens
-every code. The function row's worst figure, 1.98 ns at tt in run A
-(section 5), leaves 3.02 ns of its 5 ns limit, which code 15 uses up at an
-offset of 1.6 ns, so the tolerance is 1.5 ns. It includes any difference of
-the logic's latch-clock delay from the 1 ns that the figures assume
-(section 7). The benches place the mid-edge on the zero crossing of the
-source voltage, ahead of the 1 kOhm a side.
+The clk tolerance of 1.5 ns is an estimate for the three sign-off corners.
+No run of the project moves the clk edge off the zero crossing: the benches
+place the mid-edge on the zero crossing of the source voltage, ahead of the
+1 kOhm a side. The estimate follows from the search, which places the
+8-unit stage's output zero crossing on the latch's sampling instant. An
+offset of the clk edge from the tone's zero crossing therefore moves the
+8-unit stage's delay by about the same amount and code c by about c/8 of
+it, and a late edge lengthens every code. The function row's worst figure,
+1.98 ns at tt in run A (section 5), leaves 3.02 ns of its 5 ns limit, which
+code 15 uses up at an offset of 1.6 ns, so the tolerance is 1.5 ns. It
+includes any difference of the logic's latch-clock delay from the 1 ns that
+the figures assume (section 7).
+
+The estimate rests on that transient figure at tt and on a linear share of
+the offset. It takes no account of the whole codes in which the calibrated
+bias code moves, each of which moves code 15 by 15/8 of 0.9 to 1.3 ns
+(section 7). Nor does it cover the delay row that binds, the phase delay at
+5 MHz read from .ac (cal_delay), at the crossings of supply and temperature
+with the process corners. No channel run of the project covers them: the
+sign-off runs the channel bench at the three corners alone, and the design
+run at the crossings has no channel bench (section 10). At one of them,
+ff, 1.9 V, 0 C, a run with the edge 1.5 ns early, made outside the
+project's benches and not recorded here, fails the 5 ns delay row. There
+the edge must therefore lie less than 1.5 ns early, by a margin that the
+project's runs do not give.
 
 The sign-off runs the three corners below. The last column gives the kit's
 resistor and capacitor library of each corner.

@@ -44,7 +44,7 @@ The design runs before it (`signoff sim signoff/ttd.toml BENCH --corner C` on th
 
 The buffer rows do not cover B0 with S8 on its delay path, as in calibration and at codes 8 to 15. With S8's select high and B1 on its output, B0's common-mode loop has less margin, below the rows' 60 degrees at ss_1v7_0c and at tt at bias code 63, and stays stable on either path (schematic, S8 extracted; run C and its table in the datasheet, section 5).
 
-The bias code is set once after each release of rst_n and held, and it does not follow temperature or supply. A code set at ff_1v9_85c and held while the die cools to 0 C fails the 5 ns delay row (an estimate from the crossing runs, datasheet section 7), so calibration must be run again (rst_n pulsed, with the tone and clk present) after the temperature or supply changes. The clk edge must lie within 1.5 ns of the tone's rising zero crossing at the pins, and the delay figures assume 1 ns from clk to the latch clock in the logic, the d_cosim default that the decks leave in place (datasheet, sections 4 and 7).
+The bias code is set once after each release of rst_n and held, and it does not follow temperature or supply. A code set at ff_1v9_85c and held while the die cools to 0 C fails the 5 ns delay row (an estimate from the crossing runs, datasheet section 7), so calibration must be run again (rst_n pulsed, with the tone and clk present) after the temperature or supply changes. The clk edge must lie on the tone's rising zero crossing at the pins. The 1.5 ns either side that the datasheet allows is an estimate for the three sign-off corners from the function row at tt, not a run, and at ff, 1.9 V, 0 C an edge 1.5 ns early fails the 5 ns delay row, so there the tolerance early is smaller and not yet known. The delay figures assume 1 ns from clk to the latch clock in the logic, the d_cosim default that the decks leave in place (datasheet, sections 4 and 7).
 
 The DAC's transfer is exponential. Each code raises the sections' tail current by the same share, 3.68 to 3.77 % at tt over a span of 10.1 (dac_transfer bench), because a section's delay moves only as the tail current to the power 0.25 to 0.4: a linear DAC gave the search a step of 3 to 4 ns of the 8-unit stage at the fast corner and ran out of codes at the slow-hot one. Bits b5 to b3 are an exponent that switches cumulative PMOS groups of 28 to 192 units, and bits b2 to b0 a mantissa that takes fingers out of the vtune diode, so the mantissa acts on the diode and not on PMOS units. No idle current is steered. The calibration settles at bias code 29 at tt, 51 at ss_1v7_0c and 8 at ff_1v9_85c, and the 8-unit stage reaches 100 ns at codes 11 and 53 at the crossings ff_1v9_0c and ss_1v7_85c. One code moves the 8-unit stage by 0.9 to 1.3 ns at every corner, and the RMS delay error over the 16 codes is 1.54, 2.86 and 2.72 % of a step at tt, ss_1v7_0c and ff_1v9_85c. After calibration the stages are within 0.31 ns of n/8 of S8 at tt (stage errors 0.08, 0.19 and 0.31 ns for S1, S2 and S4), and within 0.60 and 0.05 ns at ss_1v7_0c and ff_1v9_85c.
 
